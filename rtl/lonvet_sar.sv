@@ -72,6 +72,18 @@ module lonvet_sar #(
     else if (drop_ack) en_drop <= 1'b0;
   end
 
+  // en_drop changes at any time, so only its synchronised copy may reach the
+  // state logic. Every edge that clears the flag also samples it, so a new
+  // drop during the acknowledge is still seen.
+  logic [1:0] drop_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) drop_sync <= 2'b11;
+    else drop_sync <= {drop_sync[0], en_drop};
+  end
+
+  wire dropped = drop_sync[1];
+
   // dec is sampled one cycle after the strobe edge, once the latch has long
   // settled; the code register is the second stage.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -80,9 +92,9 @@ module lonvet_sar #(
   end
 
   wire calibrating = (state != IDLE);
-  wire abort = calibrating && (en_drop || (!vok_on && state != WAKE));
+  wire abort = calibrating && (dropped || (!vok_on && state != WAKE));
 
-  assign drop_ack = (state == IDLE) && en_drop && en_on;
+  assign drop_ack = (state == IDLE) && dropped && en_on;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -114,8 +126,12 @@ module lonvet_sar #(
       end else begin
         case (state)
           IDLE: begin
-            code <= final_code;
-            if (en_on && !en_drop && vok_on && (need_cal || cal_pending)) begin
+            code    <= final_code;
+            sel_cal <= 1'b0;
+            fb_open <= 1'b0;
+            div_en  <= 1'b0;
+            strobe  <= 1'b0;
+            if (en_on && !dropped && vok_on && (need_cal || cal_pending)) begin
               state       <= WAKE;
               counter     <= '0;
               bit_index   <= 3'd5;

@@ -4,6 +4,9 @@ module lonvet_sar_tb;
 
   localparam real STEP_MV = 0.5;
   localparam real PERIOD = 100.0;
+  localparam real RACE_FIRST_MV = 5.2;
+  localparam real RACE_SECOND_MV = -5.2;
+  localparam real RACE_THIRD_MV = 2.3;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -22,6 +25,8 @@ module lonvet_sar_tb;
   int strobes = 0;
   real vok_rise_time = 0.0;
   real first_strobe_time = -1.0;
+  int ready_rises = 0;
+  real fb_open_fall_time = 0.0;
 
   lonvet_sar dut (.*);
 
@@ -40,6 +45,8 @@ module lonvet_sar_tb;
   end
 
   always @(posedge sel_cal) wake_entries++;
+  always @(posedge ready) ready_rises++;
+  always @(negedge fb_open) fb_open_fall_time = $realtime;
 
   function automatic logic [5:0] ideal_code();
     int c;
@@ -94,15 +101,122 @@ module lonvet_sar_tb;
     expect_code(name);
   endtask
 
+  // reset, ending on a falling clock edge with en low and the supply good
+  task automatic reset_dut();
+    @(negedge clk);
+    rst_n = 1'b0;
+    en = 1'b0;
+    cal = 1'b0;
+    vok = 1'b1;
+    supply_ok = 1'b1;
+    #(3 * PERIOD) rst_n = 1'b1;
+    #(2 * PERIOD);
+  endtask
+
+  // en falls edge_delay + shift after the falling clock edge that starts the
+  // first enable (kind 0) or the cal pulse
+  task automatic race_case(input int kind, input string edge_name, input real edge_delay,
+                           input real shift, output string outcome);
+    string name;
+    real origin, start;
+    logic [5:0] earlier, held;
+    logic ready_before, low, steady;
+    int wakes_before, rises_before, wakes, rises;
+
+    if (shift < 0.0) name = $sformatf("en falls %0.2f ns before the %s", -shift, edge_name);
+    else name = $sformatf("en falls %0.2f ns after the %s", shift, edge_name);
+    reset_dut();
+
+    // first enable, or calibrate once and then pulse cal
+    if (kind == 0) begin
+      offset_mv = RACE_SECOND_MV;
+      earlier = 6'b100000;
+      ready_before = 1'b0;
+      wakes_before = wake_entries;
+      rises_before = ready_rises;
+      origin = $realtime;
+      fork
+        #7 en = 1'b1;
+        #(edge_delay + shift) en = 1'b0;
+      join
+    end else begin
+      offset_mv = RACE_FIRST_MV;
+      #7 en = 1'b1;
+      wait_ready({name, ": first calibration"}, 30.0);
+      earlier = code;
+      ready_before = ready;
+      offset_mv = RACE_SECOND_MV;
+      #(5 * PERIOD);
+      wakes_before = wake_entries;
+      rises_before = ready_rises;
+      @(negedge clk);
+      origin = $realtime;
+      fork
+        begin
+          #(0.3 * PERIOD) cal = 1'b1;
+          #(3 * PERIOD) cal = 1'b0;
+        end
+        #(edge_delay + shift) en = 1'b0;
+      join
+    end
+
+    // power-down, once abort has had time to land
+    #(4 * PERIOD);
+    held = code;
+    low = 1'b1;
+    steady = 1'b1;
+    repeat (30) begin
+      @(negedge clk);
+      if ({sel_cal, div_en, fb_open, strobe} !== 4'b0000) low = 1'b0;
+      if (code !== held) steady = 1'b0;
+    end
+    wakes = wake_entries - wakes_before;
+    rises = ready_rises - rises_before;
+    check({name, ": sel_cal, div_en, fb_open and strobe low in power-down"}, low);
+    check({name, ": code steady in power-down"}, steady);
+    check($sformatf("%s: code %0d is the earlier final code %0d or, if finished, the new one %0d",
+                    name, code, earlier, ideal_code()),
+          code === earlier || (rises > 0 && code === ideal_code()));
+    if (rises > 0)
+      check({name, ": ready high after a finished calibration"}, ready === 1'b1);
+    else if (wakes > 0)
+      check({name, ": ready low after an abandoned calibration"}, ready === 1'b0);
+    else
+      check({name, ": ready unchanged when nothing started"}, ready === ready_before);
+    outcome = $sformatf("code %0d, ready %b, %0d wake waits, %0d ready rises", code, ready, wakes, rises);
+
+    // next enable
+    #(3 * PERIOD + 7) en = 1'b1;
+    if (rises == 0) begin
+      start = $realtime;
+      wakes_before = wake_entries;
+      wait_ready({name, ": next enable"}, 30.0);
+      check($sformatf("%s: next enable runs a full calibration (%0d wake waits, %0.2f us)", name,
+                      wake_entries - wakes_before, ($realtime - start) / 1000.0),
+            wake_entries - wakes_before == 1 && $realtime - start >= 26000.0);
+      expect_code({name, ": next enable"});
+    end else begin
+      wakes_before = wake_entries;
+      #(40 * PERIOD) check({name, ": next enable keeps the finished code"},
+                           wake_entries == wakes_before && code === ideal_code() && ready === 1'b1);
+      recalibrate({name, ": cal after next enable"}, RACE_THIRD_MV);
+    end
+  endtask
+
   // unknown outputs in reset
   task automatic check_known(input string name);
     check(name, (^{code, sel_cal, fb_open, div_en, strobe, ready}) !== 1'bx);
   endtask
 
   initial begin
-    real start;
+    real start, origin;
     logic [5:0] kept;
     int wakes_before;
+    real wake_after_reset, wake_on_cal, done_entry, done_exit;
+    string edge_names[4];
+    real edge_delays[4];
+    real shifts[4];
+    string outcomes[4];
 
     // reset
     #0.5 rst_n = 1'b0;
@@ -172,7 +286,8 @@ module lonvet_sar_tb;
     @(posedge fb_open);
     #(1000.0 + 23.0) en = 1'b0;
     #50 en = 1'b1;
-    #(2 * PERIOD) check("en pulse: calibration abandoned, last code back", code === kept && !fb_open && ready === 1'b0);
+    // the flag takes two clocks through its synchroniser before abort
+    #(4 * PERIOD) check("en pulse: calibration abandoned, last code back", code === kept && !fb_open && ready === 1'b0);
     wait_ready("en pulse: calibration reruns", 32.0);
     check($sformatf("en pulse: %0d wake waits", wake_entries - wakes_before), wake_entries - wakes_before == 2);
     expect_code("en pulse");
@@ -209,6 +324,37 @@ module lonvet_sar_tb;
     vok = 1'b1;
     wait_ready("vok drop: calibration reruns", 30.0);
     expect_code("vok drop");
+
+    // edge times of an undisturbed run
+    reset_dut();
+    offset_mv = RACE_FIRST_MV;
+    origin = $realtime;
+    #7 en = 1'b1;
+    @(posedge sel_cal) wake_after_reset = $realtime - origin;
+    wait_ready("edge probe: first calibration", 30.0);
+    offset_mv = RACE_SECOND_MV;
+    #(5 * PERIOD) @(negedge clk);
+    origin = $realtime;
+    #(0.3 * PERIOD) cal = 1'b1;
+    #(3 * PERIOD) cal = 1'b0;
+    @(posedge sel_cal) wake_on_cal = $realtime - origin;
+    wait_ready("edge probe: calibration on cal", 30.0);
+    done_exit = $realtime - origin;
+    done_entry = fb_open_fall_time - origin;
+    check($sformatf("edge probe: DONE entered %0.1f ns before ready", done_exit - done_entry),
+          done_exit - done_entry > PERIOD - 0.001 && done_exit - done_entry < PERIOD + 0.001);
+
+    // en falls within 1 ns of the edges into WAKE and into and out of DONE
+    edge_names = '{"edge into WAKE after reset", "edge into WAKE on cal", "edge into DONE",
+                   "edge out of DONE"};
+    edge_delays = '{wake_after_reset, wake_on_cal, done_entry, done_exit};
+    shifts = '{-1.0, -0.05, 0.05, 1.0};
+    foreach (edge_names[kind]) begin
+      foreach (shifts[i]) race_case(kind, edge_names[kind], edge_delays[kind], shifts[i], outcomes[i]);
+      for (int i = 1; i < $size(shifts); i++)
+        check($sformatf("%s: fall at %+0.2f ns gives %s, at %+0.2f ns %s", edge_names[kind], shifts[i],
+                        outcomes[i], shifts[0], outcomes[0]), outcomes[i] == outcomes[0]);
+    end
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

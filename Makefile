@@ -7,7 +7,7 @@ CONFIG := signoff/lonvet.toml
 RTL := rtl/lonvet_sar.sv
 COSIM := build/cosim/lonvet_sar_cosim.so
 
-.PHONY: all cosim rtl-bench reset-bench pytest signoff pending test clean
+.PHONY: all cosim rtl-bench reset-bench pytest signoff pending test layout clean
 
 # main whole-circuit bench at the typical corner
 all: cosim
@@ -52,6 +52,13 @@ pending:
 
 test: cosim pytest rtl-bench
 	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
+
+# core layout from the kit's device generators, with stdin closed so that a failing script cannot hang
+layout:
+	mkdir -p build/layout && rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -f build/layout/core.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 clean:
 	rm -rf build

@@ -2,5 +2,4 @@
 xin vdd vss sub inp inn vbn vbp vcn vcp trim_a trim_b ng pg enb_h input_stage
 xout vdd vss sub ng pg out en_h enb_h vbn vbp vcn vcp output_stage
 xcomp out ng pg compensation
-xcout out vss cparasitic c=20f
 .ends core

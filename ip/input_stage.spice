@@ -30,9 +30,4 @@ xmcm ym vcn fm sub sg13_hv_nmos w=144u l=1u ng=1 as=43.2p ad=43.2p ps=288.6u pd=
 * power-down hold
 xmoffm ym enb_h vss sub sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ keeps the mirror gate at vss
 
-* wire loads
-xcpg pg vss cparasitic c=20f
-xcng ng vss cparasitic c=20f
-xcym ym vss cparasitic c=10f
-
 .ends input_stage

@@ -1,0 +1,57 @@
+core follower phase margin at VDD/2 by the Tian method, bias block as transistors
+.include $ROOT/ip/bias.spice
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+xbias vdd 0 0 en enb vbn vbp vcn vcp vok vref bias
+
+vin in 0 dc {vdd/2}
+rs in inp 1k
+xcore vdd 0 0 inp inn out vbn vbp vcn vcp en enb trim_a trim_b core
+cl out 0 5p
+rl out 0 20k
+
+* probe between out and the feedback stand-in
+vt out fb dc 0 ac 0
+it 0 fb dc 0 ac 0
+rfb fb inn 2k
+cfb inn 0 0.2p
+
+* mid-scale dac current
+ia trim_a 0 5u
+ib trim_b 0 5u
+
+* the bias block starts only from a supply ramp, so the operating point
+* comes from a transient with the sources ramped in 5 us
+.csparam supply={vdd}
+
+.control
+save out fb vt#branch vbn
+optran 0 0 0 10n 20u 5u
+
+* a bias block that did not start leaves out far from the input
+op
+let out_error_mv = 1e3 * (v(out) - supply/2)
+echo "out_error_mv = $&out_error_mv"
+
+alter vt ac = 1
+ac dec 40 10 1g
+alter vt ac = 0
+alter it ac = 1
+ac dec 40 10 1g
+
+let t = -1/(1-1/(2*(ac1.i(vt)*ac2.v(fb) - ac1.v(fb)*ac2.i(vt)) - ac1.v(fb) - ac2.i(vt)))
+let tdb = vdb(t)
+let tph = 180 + 180/pi*cph(t)
+meas ac f_mid when tdb=0
+meas ac phase_mid find tph when tdb=0
+meas ac gain_mid_db find tdb at=10
+let ugb_mid_mhz = f_mid/1e6
+echo "ugb_mid_mhz = $&ugb_mid_mhz"
+if abs(op1.out_error_mv) < 50
+  let pm_mid_deg = phase_mid
+  echo "pm_mid_deg = $&pm_mid_deg"
+end
+.endc
+.end

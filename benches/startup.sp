@@ -1,8 +1,7 @@
 lonvet bias start-up after enable and after a 10 us supply ramp with enable high
 .include $ROOT/benches/lib/environment.spice
-.include $ROOT/ip/core.spice
 .include $ROOT/ip/lonvet_analog.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * supplies ramp up from zero and the run starts there (uic), because the direct
 * operating point does not converge at reltol 1e-4
@@ -33,6 +32,8 @@ vfb fb_open 0 0
 vdiv div_en 0 0
 vstb strobe 0 0
 
+.csparam logic_supply={vddl}
+
 * replicas of the bias diode read the bias current off vbn
 ecopy gate 0 xdut.vbn 0 1
 xreplica drain gate 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -42,23 +43,32 @@ xreplica2 drain2 gate2 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u p
 vreplica2 drain2 0 1
 
 .control
-save i(vreplica) i(vreplica2)
+save i(vreplica) i(vreplica2) v(vok) v(vok2)
 tran 2n 14u uic
+let half = logic_supply/2
 let bias = i(vreplica)
 let bias2 = i(vreplica2)
 meas tran final avg bias from=13.5u to=14u
-meas tran final2 avg bias2 from=13.5u to=14u
+
+* both instances sit at the same supply after the ramp, so the ramped one is held to
+* the enabled one's final bias; a bias that never starts stays outside to the end
 let miss = abs(bias/final - 1)
-let miss2 = abs(bias2/final2 - 1)
-meas tran t_enable when miss=0.05 cross=last
-meas tran t_ramp when miss2=0.05 cross=last
+let miss2 = abs(bias2/final - 1)
+let late = time * (miss gt 0.05)
+let late2 = time * (miss2 gt 0.05)
+meas tran t_enable max late from=1u to=14u
+meas tran t_ramp max late2 from=10u to=14u
+meas tran vok_enable find v(vok) at=14u
+meas tran vok_ramp find v(vok2) at=14u
 let start_enable_us = (t_enable - 1u) * 1e6
 let start_ramp_us = max(t_ramp - 10u, 0) * 1e6
 let start_us = max(start_enable_us, start_ramp_us)
-let bias_ua = final * 1e6
+let vok_high = (vok_enable gt half) * (vok_ramp gt half)
+let bias_ua = abs(final) * 1e6
 echo "start_enable_us = $&start_enable_us"
 echo "start_ramp_us = $&start_ramp_us"
 echo "start_us = $&start_us"
+echo "vok_high = $&vok_high"
 echo "bias_ua = $&bias_ua"
 shell sh $ROOT/benches/lib/cpu_time.sh
 .endc

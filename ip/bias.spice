@@ -57,12 +57,14 @@ xm26 vref enb_h vss sub sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u p
 xm30 vbp start vbn sub sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ opens the main mirror
 xm31 vbg start a1 sub sg13_hv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ opens the ptat mirror
 
-* both loops must carry current in series before the kick ends, after which
-* the sense node holds itself high and neither the kick nor the sense draws current
+* both loops must carry current in series before the kick ends. the keeper pulls
+* the sense node low whenever either loop stops, because with the kick off a dead
+* loop and a high sense node are otherwise a second dc state, held only by leakage
 xm32 x1 vbp vdd vdd sg13_hv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u  $ 5 uA from the main loop
 xm33 x vbg x1 vdd sg13_hv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  $ 4 uA from the ptat loop
 xm34 x start vss sub sg13_hv_nmos w=0.3u l=40u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ 1.6 uA, under the sense current
 xm35 x enb_h vss sub sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ clears the sense in power-down
+xm29 x en_h vss sub sg13_hv_nmos w=0.3u l=160u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ keeper, 0.5 uA, far under the sense current
 
 * hold the sense node down and start up during a supply ramp with enable high,
 * because the mirror capacitances would otherwise lift the sense node and skip the kick
@@ -80,8 +82,8 @@ xm42 low en_h vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 
 * supply divider
 xr10 vdd d1 sub rhigh w=0.5e-6 l=40e-6 m=1 b=8  $ about 1.1 Mohm, 1.7 uA string
-xr11 d1 d0 sub rhigh w=0.5e-6 l=10e-6 m=1 b=0  $ hysteresis step
-xr12 d0 dg sub rhigh w=0.5e-6 l=22.4e-6 m=1 b=8  $ trip near 2.9 V
+xr11 d1 d0 sub rhigh w=0.5e-6 l=5.7e-6 m=1 b=0  $ hysteresis step, about 50 mV
+xr12 d0 dg sub rhigh w=0.5e-6 l=22.63e-6 m=1 b=8  $ rise near 2.90 V at ss_cold
 xm50 dg en_h vss sub sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ low ron against the string
 xm51 d1 vddok d0 sub sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ lowers the trip once high
 

@@ -3,15 +3,29 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 SIGNOFF ?= signoff
 CONFIG := signoff/lonvet.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKAGES := numpy scipy pytest klayout
 
 RTL := rtl/lonvet_sar.sv
 COSIM := build/cosim/lonvet_sar_cosim.so
 
-.PHONY: all cosim rtl-bench reset-bench pytest signoff pending test layout clean
+.PHONY: all setup cosim rtl-bench reset-bench pytest signoff pending test layout layout-rules crossings clean
 
-# main whole-circuit bench at the typical corner
-all: cosim
+# main whole-circuit bench at the typical corner, on the extracted core
+all: setup cosim layout
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt
+
+# python packages that the measurements and tests import; an interpreter that
+# refuses user installs (PEP 668) gets them with --break-system-packages
+setup: build/python.stamp
+
+build/python.stamp:
+	mkdir -p build
+	$(PYTHON) -c "import numpy, scipy, pytest, klayout.db" 2>/dev/null \
+		|| $(PYTHON) -m pip install -q $(PACKAGES) \
+		|| $(PYTHON) -m pip install -q --break-system-packages $(PACKAGES)
+	$(PYTHON) -c "import numpy, scipy, pytest, klayout.db"
+	touch $@
 
 cosim: $(COSIM)
 
@@ -33,25 +47,26 @@ build/sim/lonvet_sar_reset_tb: $(RTL) tests/lonvet_sar_reset_tb.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 # fails on any failed check that is not a listed miss
-rtl-bench: build/sim/lonvet_sar_tb
+rtl-bench: build/sim/lonvet_sar_tb setup
 	$(VVP) -n $< > build/sim/lonvet_sar_tb.log
 	$(PYTHON) -m measure.bench_log build/sim/lonvet_sar_tb.log tests/cases/rtl_misses.txt
 
 reset-bench: build/sim/lonvet_sar_reset_tb
 	$(VVP) -n $< | grep -E '^[a-z_]+ = '
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+signoff: setup cosim layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: cosim pytest rtl-bench
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
+test: setup cosim layout layout-rules pytest rtl-bench
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+		$(MAKE) -s pending; exit $$status
 
 # core layout from the kit's device generators, with stdin closed so that a failing script cannot hang
 layout:
@@ -59,6 +74,15 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -f build/layout/core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# signoff takes no figures from a command that reads no netlist, so this measure
+# of the drawn GDS gates the build here
+layout-rules: layout setup
+	$(PYTHON) -m measure.layout_rules build/layout/core.gds --cell core --check
+
+# block benches at the crossings of the specification's ranges, outside CI (JOBS=2 limits the cores)
+crossings:
+	$(SIGNOFF) run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml
 
 clean:
 	rm -rf build

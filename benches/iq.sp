@@ -1,8 +1,7 @@
 lonvet quiescent current in the follower state, load current removed
 .include $ROOT/benches/lib/environment.spice
-.include $ROOT/ip/core.spice
 .include $ROOT/ip/lonvet_analog.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * supplies ramp up from zero and the run starts there (uic), because the direct
 * operating point does not converge at reltol 1e-4

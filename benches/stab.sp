@@ -1,6 +1,5 @@
 lonvet follower loop gain by the Tian method, probe between out and the feedback gate
 .include $ROOT/benches/lib/environment.spice
-.include $ROOT/ip/core.spice
 .include $ROOT/ip/lonvet_analog.spice
 
 vdd vdd 0 {vdd}
@@ -24,11 +23,11 @@ vdiv div_en 0 0
 vstb strobe 0 0
 
 * the direct operating point does not converge at reltol 1e-4 (the bias loops and the
-* vok comparator), so it is found by a transient with the supplies ramped in 5 us
+* vok comparator), so it is found by a transient with the supplies ramped in 3 us
 .csparam supply={vdd}
 
 .control
-optran 0 0 0 10n 20u 5u
+optran 0 0 0 2n 8u 3u
 
 * output at 0.1 V
 alter vsig dc = 0.1

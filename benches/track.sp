@@ -1,12 +1,11 @@
 lonvet tracking error from 0.2 V to VDD-0.2 V less the error at VDD/2
 .include $ROOT/benches/lib/environment.spice
-.include $ROOT/ip/core.spice
 .include $ROOT/ip/lonvet_analog.spice
 
 * the direct operating point does not converge at reltol 1e-4, and a start-up
 * inside the run fails to converge at ss_cold unless the steps are short, so
 * the run starts from an operating point found by a transient with 2 ns steps
-* and the supplies ramped in 5 us
+* and the supplies ramped in 3 us
 vdd vdd 0 {vdd}
 vl vddl 0 {vddl}
 vagnd agnd 0 0
@@ -30,7 +29,7 @@ vstb strobe 0 0
 
 .control
 save v(in) v(out)
-optran 0 0 0 2n 20u 5u
+optran 0 0 0 2n 8u 3u
 tran 1u 1010u 10u
 let error = v(out) - v(in)
 let centre = supply / 2

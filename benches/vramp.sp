@@ -1,9 +1,8 @@
 lonvet calibration through a 10 us supply ramp with enable high
 .include $ROOT/benches/lib/environment.spice
-.include $ROOT/ip/core.spice
 .include $ROOT/ip/lonvet_analog.spice
 .model sar d_cosim simulation="$ROOT/build/cosim/lonvet_sar_cosim.so"
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-6
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-6 klu
 
 vdd vdd 0 pwl(0 0 1u 0 11u {vdd})
 vl vddl 0 pwl(0 0 0.2u {vddl})
@@ -17,11 +16,10 @@ xdut vdd 0 sub vddl in out out en code0 code1 code2 code3 code4 code5
 + sel_cal fb_open div_en strobe dec vok lonvet_analog
 xload out 0 bench_load
 
-vclk clk_pin 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
 vrst rst_pin 0 pwl(0 0 300n 0 301n {vddl})
 ven en_pin 0 pwl(0 0 500n 0 501n {vddl})
 vcal cal_pin 0 0
-xlogic vddl 0 clk_pin rst_pin en_pin cal_pin dec vok en code0 code1 code2 code3 code4 code5
+xlogic vddl 0 rst_pin en_pin cal_pin dec vok en code0 code1 code2 code3 code4 code5
 + sel_cal fb_open div_en strobe ready bench_logic
 
 .csparam supply={vdd} logic_supply={vddl}

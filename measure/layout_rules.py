@@ -31,6 +31,8 @@ METALS = [
     ("topmetal2", (134, 0), 20.0, [("TM2.bR", 5.0, 50.0, 5.0)]),
 ]
 
+LATCHUP_REACH_UM = 20.0  # LU.b
+
 CIRCLE_POINTS = 64
 DISTANCE_STEP_UM = 0.005
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -199,6 +201,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     parser.add_argument("--cell", default="core")
+    parser.add_argument("--check", action="store_true",
+                        help="exit 1 where LU.b or a wide-line rule is broken")
     args = parser.parse_args(argv)
     try:
         figures, notes = measure(args.gds, args.cell)
@@ -209,6 +213,17 @@ def main(argv=None):
         print(f"layout_rules: {note}", file=sys.stderr)
     for name, value in figures:
         print(f"{name} = {value}")
+    if args.check:
+        found = dict(figures)
+        broken = []
+        if found.get("latchup_distance_um", 0.0) > LATCHUP_REACH_UM:
+            broken.append(f"LU.b: N+ lies {found['latchup_distance_um']} um from a tie")
+        if found["wide_space_violations"] > 0:
+            broken.append(f"{found['wide_space_violations']} wide-line spaces below the rule")
+        for message in broken:
+            print(f"layout_rules: {message}", file=sys.stderr)
+        if broken:
+            return 1
     return 0
 
 

@@ -81,6 +81,9 @@ def settle_time(time, value, start, window=5e-9, tolerance=1e-3, final_span=0.5e
     d0 = abs(average[last] - final) - tolerance
     d1 = abs(average[last + 1] - final) - tolerance
     crossing = t_avg[last] + d0 / (d0 - d1) * (t_avg[last + 1] - t_avg[last])
+    # the final value is only known once the whole final span lies inside the band
+    if crossing >= time[-1] - final_span:
+        raise RecordError("not settled before the final span")
     return crossing - start, final
 
 
@@ -89,6 +92,7 @@ def main(argv=None):
     parser.add_argument("record", help="wrdata file with out and the enable pin")
     parser.add_argument("--name", default="settle_us")
     parser.add_argument("--after", type=float, default=0.0, help="ignore the record before this time (s)")
+    parser.add_argument("--final-span", type=float, default=0.5e-6, help="end of the record averaged as the final value (s)")
     args = parser.parse_args(argv)
     time, (out, enable) = read_wrdata(args.record, 2)
     keep = time >= args.after
@@ -96,7 +100,7 @@ def main(argv=None):
         raise RecordError(f"{args.record}: nothing after {args.after} s")
     time, out, enable = time[keep], out[keep], enable[keep]
     start = rising_edge(time, enable)
-    settle, final = settle_time(time, out, start)
+    settle, final = settle_time(time, out, start, final_span=args.final_span)
     print(f"{args.name} = {settle * 1e6:.4f}")
     print(f"final_v = {final:.6f}")
     return 0

@@ -191,3 +191,17 @@ def test_unreadable_inputs_fail(tmp_path, capsys):
         captured = capsys.readouterr()
         assert captured.out == ""
         assert captured.err.startswith("layout_rules: ")
+
+
+# the check that CI runs on the drawn core
+
+@pytest.mark.parametrize("shapes, status", [
+    (tie(0, 0) + n_plus(10, 17), 0),
+    (tie(0, 0) + n_plus(10, 27), 1),
+    (tie(0, 0) + n_plus(10, 17) + pair(METAL1, 0.5, 0.25, 2), 0),
+    (tie(0, 0) + n_plus(10, 17) + pair(METAL1, 0.5, 0.20, 2), 1),
+])
+def test_check_fails_on_a_broken_rule(tmp_path, shapes, status):
+    path = write_gds(tmp_path / "check.gds", shapes)
+    assert layout_rules.main([path]) == 0
+    assert layout_rules.main([path, "--check"]) == status

@@ -94,6 +94,15 @@ def test_never_settles_fails():
         settling.settle_time(time, value + np.where(time > 2.9e-6, 0.1, 0.0), 1e-6, final_span=0.05e-6)
 
 
+def test_settling_inside_final_span_fails():
+    time, value, enable = exponential_record(tau=250e-9, end=3.3e-6)
+    with pytest.raises(settling.RecordError):
+        settling.settle_time(time, value, 1e-6)
+    time, value, enable = exponential_record(tau=250e-9, end=4.5e-6)
+    settle, _ = settling.settle_time(time, value, 1e-6)
+    assert settle == pytest.approx(250e-9 * np.log(3000) + 2.5e-9, rel=0.01)
+
+
 def test_enable_without_edge_fails():
     time = np.arange(0.0, 1e-6, 1e-9)
     with pytest.raises(settling.RecordError):
@@ -111,3 +120,14 @@ def test_after_skips_an_earlier_enable(tmp_path, capsys):
     assert settling.main([str(record)]) == 0
     line = capsys.readouterr().out.splitlines()[0]
     assert float(line.split(" = ")[1]) == pytest.approx(4.1042, abs=0.003)
+
+
+def test_short_final_span(tmp_path, capsys):
+    time, value, enable = exponential_record(tau=50e-9, end=2.0e-6)
+    path = tmp_path / "short.txt"
+    write(path, time, value, enable)
+    settling.main([str(path), "--final-span", "0.2e-6"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_us"]) == pytest.approx(50e-3 * np.log(3000) + 2.5e-3, rel=0.01)
+    with pytest.raises(settling.RecordError):
+        settling.main([str(path), "--final-span", "0.65e-6"])

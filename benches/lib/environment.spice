@@ -2,16 +2,23 @@
 
 * calibration logic from its rtl, pins through sg13g2_buf_2 on vddl
 * the deck defines the d_cosim model sar, because only the deck's own text gets $ROOT
-.subckt bench_logic vddl vss clk_pin rst_pin en_pin cal_pin dec vok en
+.subckt bench_logic vddl vss rst_pin en_pin cal_pin dec vok en
 + code0 code1 code2 code3 code4 code5 sel_cal fb_open div_en strobe ready
-xbclk clk clk_pin vddl vss sg13g2_buf_2
 xbrst rst rst_pin vddl vss sg13g2_buf_2
 xben en en_pin vddl vss sg13g2_buf_2
 xbcal cal cal_pin vddl vss sg13g2_buf_2
 
 * half of vddl is the threshold, so ss_cold's 1.08 V still reads cleanly
-ain [clk rst en cal dec vok] [d_clk d_rst d_en d_cal d_dec d_vok] to_logic
+ain [rst en cal dec vok] [d_rst d_en d_cal d_dec d_vok] to_logic
 .model to_logic adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=100p fall_delay=100p
+
+* 10 MHz clock with 1.2 ns edges, rising at 50 ns, straight into the logic's
+* bridge. clk reaches no analog node, and the breakpoints of a pulse source or
+* the edges of a pin buffer would set the time step of the whole run. The
+* bridge sees each edge at the first time point past it, so an edge can land up
+* to one time step late.
+bclock clock vss v = {vddl}/2*(1 + tanh(40*sin(2*pi*10e6*(time - 50n))))
+aclock [clock] [d_clk] to_logic
 
 * d_cosim maps a vector most significant bit first
 asar [d_vok d_dec d_cal d_en d_rst d_clk]

@@ -81,8 +81,10 @@ layout-rules: layout setup
 	$(PYTHON) -m measure.layout_rules build/layout/core.gds --cell core --check
 
 # block benches at the crossings of the specification's ranges, outside CI (JOBS=2 limits the cores)
-crossings:
-	$(SIGNOFF) run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml
+# doc/crossings.rst is written from the run, failures too
+crossings: setup cosim layout
+	status=0; $(SIGNOFF) run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml || status=1; \
+		$(PYTHON) doc/crossings_table.py > doc/crossings.rst && exit $$status
 
 clean:
 	rm -rf build

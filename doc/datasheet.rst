@@ -74,8 +74,8 @@ with both inputs at mid for 30 cycles, and the comparator takes the sign on a
 one-cycle strobe. The bit is cleared when out ends above mid. While sel_cal is
 high the DAC sinks one extra unit current from trim_b, so each trial sits half
 a step below the code that the follower later uses and the residual is centred
-within half a step. The whole calibration takes 263 cycles plus two for the
-synchronisers (26.5 us), after which ready rises.
+within half a step. The whole calibration takes 263 cycles plus four for the
+synchronisers (26.7 us), after which ready rises.
 
 If en falls, even for a pulse shorter than a clock period, or vok falls during
 a calibration, the calibration is abandoned, the last final code is restored

@@ -3,7 +3,7 @@ Design notes
 
 Each entry is a design failure met while building the circuit, with its
 cause and its fix. Figures come from the block benches in ``benches/blocks``
-on the schematic.
+on the schematic, unless the entry names another run.
 
 Core
 ----
@@ -81,21 +81,59 @@ Trim range short of 16 mV at ss_cold
    for a range of 15.4 mV. The resistor was shortened to 49 um, and the unit
    is now 0.191 uA at ss_cold, 27 C.
 
+vok rise too close to 3.0 V at ss_cold
+   vok rose at 2.945 V at ss_cold on nominal devices, while the mismatch of
+   vref, the supply comparator and the divider ratio is about 18 mV referred
+   to VDD, so a die three sigma off would never raise vok at 3.0 V and never
+   calibrate. The lower divider resistor was lengthened from 22.4 to 22.63 um
+   and the hysteresis resistor shortened from 10 to 5.7 um. vok now rises at
+   2.907 V at ss_cold and falls about 50 mV lower, and ``vokramp`` runs with
+   five seeds at every corner. The seeds spread the rise over 2.80 to
+   2.98 V (``signoff sim signoff/lonvet.toml vokramp --samples 5`` at each
+   corner, with the keeper below), a sigma of 55 to 71 mV, far above the
+   estimate of 18 mV. The row is met by the five seeds, with 1 mV to spare
+   at ff_hot and 21 mV at ss_cold. Which device sets the spread has not been
+   analysed yet.
+
+vokramp stopped while vok rose
+   With KLU, some seeds stopped with the time step too small at the PTAT
+   loop's transistor xq1 just as vok switched: one of five at ff_hot with
+   the default largest step, three of fifteen at tt and ss_cold with the step
+   held to 20 ns. Each of these decks ran through with the default sparse
+   solver and gave the same level as any run that passed, to 2 uV.
+   ``vokramp`` keeps the sparse solver, at 10 to 18 CPU-seconds a run.
+
 Whole-circuit benches
 ---------------------
 
 No operating point at reltol 1e-4
    With the bias running, the direct operating point of the whole circuit
    failed, and so did gmin and source stepping and the transient fallback.
-   The bias alone converged only through the transient fallback, and by gmin
-   stepping once the current check beside vok was taken out, so the
-   high-gain nodes of the vok path are the likely cause. A full set of node
-   voltages as nodesets made it converge at tt, a partial set did not. The
-   circuit was left as it is. Every transient bench now starts at zero with
-   ``uic`` and ramps vdd in 0.5 us and vddl in 0.2 us, which is a power-up
-   and converged at every corner with two mismatch seeds. ``stab`` finds its
-   operating point by a transient with the supplies ramped in 5 us
+   Every transient bench starts at zero with ``uic`` and ramps vdd in 0.5 us
+   and vddl in 0.2 us, which is a power-up. ``stab`` and ``track`` find
+   their operating point by a transient with the supplies ramped
    (``optran``).
+
+   Two causes were found in the bias. With the kick off, the start-up sense
+   node was held only by its capacitor and by leakage, so a state with the
+   PTAT loop off, the sense node high and vok high was a valid DC solution.
+   A leak of about 14 nA at the unit emitter was enough for the operating
+   point to land there, with vref at 0.22 V. The keeper xm29 (about 0.5 uA
+   with enable high) now pulls the sense node low whenever either loop
+   stops, and the same leak gives vref 1.038 V.
+
+   The second cause is the vok hysteresis. Along the gmin stepping path the
+   shunts raise the PTAT current by up to 34 %, so vref sits above the
+   divider tap until near the end, and xm51 turns that late crossing into a
+   fold with two branches. On the bias alone at 18 supplies from 2.80 to
+   3.65 V per corner, gmin stepping failed at 3 of 18 points at tt and 4 at
+   ff_hot. With xm51 removed it converged at every point, but that removes
+   the hysteresis, which the vok_level row needs, so it was kept. The fold
+   lies on the solver's path. Above the rise of vok the divider tap stays
+   clear of vref, so the hysteresis gives one state at supplies of 3.0 to
+   3.6 V. The power-up of the
+   transient benches and the ``optran`` of ``stab`` and ``track`` stand in
+   for a direct operating point.
 
 Tracking as a DC sweep
    With ``optran`` a DC sweep fell back to a transient at most points and
@@ -117,7 +155,70 @@ Bias start-up with long time steps
    failed at ss_cold, with 1 to 5 ns it passed. The other whole-circuit
    benches take 10 ns steps or less and passed at every corner.
 
-Calibration run time
-   A calibration run at tt took 560, 490 and 470 CPU-seconds with output
+Start-up bench blind to a dead bias on the ramp
+   The ramped instance of ``startup`` was normalised to its own final value,
+   so a bias that never started on the supply ramp read as started. It is
+   now held to the enabled instance's final bias, since both sit at the same
+   supply after the ramp, and the bench prints vok of both instances
+   (``startup_vok``) and the bias current (``startup_bias``). The planted
+   fault ``startup_sense_hold`` leaves out the keeper and the capacitor on
+   the sense node, and gives 4 us and vok low at tt
+   (``signoff sim signoff/lonvet.toml startup --corner tt`` in a patched
+   copy). Leaving out the capacitor alone no longer stops the start-up,
+   because the keeper holds the sense node down.
+
+DC shift below the measure's resolution
+   ``dcshift`` subtracted two levels that ``meas`` had averaged and printed
+   to six digits, so its 0 and 0.001 mV were rounding. It now averages out
+   less VDD/2 over 2.0 to 2.5 us and over 2.8 to 3.1 us with the aggressor on
+   from 2.5 us, and prints the ripple on sub and on out beside the shift. At
+   tt on the extracted core the shift is 23 nV with 7.5 mVpp on sub and
+   0.32 mVpp on out (``signoff sim signoff/lonvet.toml dcshift --corner
+   tt``), so the aggressor reaches the core and the follower rejects it.
+
+Run time
+--------
+
+Clock edges set the time step
+   A calibration run took 560, 490 and 470 CPU-seconds at tt with output
    steps of 2, 10 and 20 ns, because the 10 MHz clock edges through the pin
-   buffers set the time step. The calibration benches use a 10 ns step.
+   buffer set the time step, although no analog block takes clk. An
+   event-driven clock (d_osc) into d_cosim stopped with the time step too
+   small at the first change of the logic's outputs. On a 34 us calibration
+   at tt on the schematic a pulse clock into the bridge took 216 CPU-seconds,
+   a smooth clock (a tanh of a sine, 1.2 ns edges) 164 and the same with KLU
+   119. The clock is now the smooth source into the logic's bridge with no
+   pin buffer, and the whole-circuit benches use KLU.
+
+Supply moves joined to the calibration run
+   ``calup`` and ``caldown`` each repeated the whole calibration to move the
+   supply afterwards. ``cal`` now moves the supply to 3.6 V and then to
+   3.0 V after its follow checks, with the code kept, and prints both
+   offsets for the rows supply_up and supply_down.
+
+vok level on the bias alone
+   ``vokramp`` ran the whole analog through a 200 us supply ramp. Only the
+   bias and the vok shifter take part in the decision, so the bench now runs
+   them alone with the gate loads on the bias lines, at 20 to 27
+   CPU-seconds a seed.
+
+Aggressor cost on the extracted core
+   The extracted core has about 160 transistor fingers against 34 devices in
+   the schematic. A ``wake`` run at tt with 1.4 us of aggressor took 2243
+   CPU-seconds, of which 266 went to the calibration and power-down, so the
+   aggressor costs about 1400 CPU-seconds per microsecond there. The
+   aggressor now starts 0.1 us before the enable, the run ends 0.7 us after
+   it, and the final value is the average of the last 0.2 us. The measure
+   raises an error if the output is still outside the band when the final
+   span begins, so a wake slower than 0.5 us fails the row instead of
+   passing. The calibration part runs with 10 ns output steps (189
+   CPU-seconds against 266 with 2 ns).
+
+Loop-gain operating point with 10 ns steps
+   With the extracted core, the ``optran`` of ``stab`` with 10 ns steps
+   failed (time step too small) for the 0.1 V case at tt and for all three
+   cases at the crossing of ss at 0 C and 3.6 V. With 2 ns steps it passed,
+   at 480 CPU-seconds at tt over a 20 us transient. The transient was cut to
+   8 us with a 3 us supply ramp, which gave the same phase margins to 0.01
+   degree at tt and ss_cold in 207 and 339 CPU-seconds. ``track`` uses the
+   same transient.

@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the
-specification, and a second reading of the plan added four more cases. Each
-row gives the failing case, its severity, the fix and the test or run that
-covers it. A row whose cover is marked *open* has no test yet and stands in
-``signoff/pending``.
+The plan was read against the specification before design work, and the
+findings are numbered 1 to 10. Each row gives the failing case, its severity,
+the fix and the test or run that covers it. A row whose cover is marked
+*open* has no test yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +54,7 @@ covers it. A row whose cover is marked *open* has no test yet and stands in
        0.72 mV over corners and a retained code that drifts with temperature.
      - medium
      - The unit current is a V/R cell on the bias resistor's type, so the step
-       is a resistor ratio. See also row 11 for its voltage.
+       is a resistor ratio. See also row S1 for its voltage.
      - ``cal`` prints ``step_mv`` and ``range_mv`` at each corner; the drift
        row is *open*
    * - 6
@@ -91,7 +90,24 @@ covers it. A row whose cover is marked *open* has no test yet and stands in
      - Design for 20 MHz at ss_cold and VDD/2 with a small Miller capacitor,
        checking the phase margin at ff_hot and mid-scale.
      - row ``ugb`` (stretch), ``pm_mid`` at ff_hot
-   * - 11
+
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan added four cases, numbered apart from the
+findings of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
      - With the DAC unit taken from a VDD tap the trim voltage is proportional
        to VDD. A 9 mV trim made at 3.0 V gives 10.8 mV at 3.6 V, 1.8 mV off,
        and supply ripple reaches the output at about 3 mV/V.
@@ -100,7 +116,7 @@ covers it. A row whose cover is marked *open* has no test yet and stands in
        (vref) from the bias block instead of the VDD tap.
      - rows ``supply_up`` (calibrate at 3.0 V, measure at 3.6 V) and
        ``supply_down`` (the reverse)
-   * - 12
+   * - S2
      - vok rises at half the bias current, near 2 V for a constant-gm bias, so
        a 1 ms supply ramp calibrates at about 2.1 V and keeps a wrong code
        with ready high.
@@ -108,7 +124,7 @@ covers it. A row whose cover is marked *open* has no test yet and stands in
      - vok also requires VDD above a threshold just below 3.0 V at every
        corner, compared against vref.
      - row ``vok_level`` (slow supply ramp, level at which vok rises)
-   * - 13
+   * - S3
      - The SAR ends on the last code before the sign changes, so the residual
        lies anywhere in one full step, up to 0.6 mV, and the offset budget
        sums to 1.03 mV.
@@ -118,10 +134,126 @@ covers it. A row whose cover is marked *open* has no test yet and stands in
        final residual is centred within plus or minus half a step.
      - RTL bench residual checks (comparator model with the half step); the
        fine offset sweep across one step in the model bench is *open*
-   * - 14
+   * - S4
      - Subtracting the load current from the power-down figure hides the
        output PMOS leakage, which flows through the 20 kohm load.
      - medium
      - ``ipd`` reports the whole current from VDD with the load connected;
        only ``iq`` removes the load current.
      - row ``ipd`` at ff_hot
+
+Review of the first landing
+---------------------------
+
+The landed netlists, logic and benches were read against the specification
+and the findings continue the numbering of the first review. The rows after
+them are the other repairs that followed the first landing, and the planted
+faults that show a check can fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - en falls within a few picoseconds of the clock edge that leaves IDLE
+       for WAKE. Flops that see the asynchronous en-low flag low take the WAKE
+       values while the state flop stays in IDLE, so the divider draws current
+       through power-down and the next enable schedules no calibration. At the
+       DONE edge the same race can latch a mix of old and new code bits.
+     - medium
+     - The flag keeps its asynchronous set and passes two clocked stages
+       before abort, the IDLE condition and the acknowledge. sel_cal, div_en,
+       fb_open and strobe are held low in IDLE.
+     - RTL bench cases that drop en 1 ns and 50 ps before and after the
+       edges into WAKE and into and out of DONE, and check that each edge
+       gives the same outcome from all four
+   * - 12
+     - vok rose at 2.945 V at ss_cold on nominal devices, about three sigma
+       of mismatch from the 3.0 V minimum, and vok_level was judged on
+       nominal devices only.
+     - medium
+     - The supply divider was re-ratioed so that vok rises near 2.90 V at
+       ss_cold, with about 50 mV of hysteresis.
+     - row ``vok_level`` with five seeds at every corner (``vokramp``)
+   * - 13
+     - The start-up bench normalised the ramped instance to its own final
+       value, so a bias that never starts on the supply ramp passed.
+     - medium
+     - The ramped instance is held to the enabled instance's final bias, and
+       the bench prints vok of both instances and the bias current.
+     - rows ``startup``, ``startup_vok`` and ``startup_bias``; the planted
+       fault ``startup_sense_hold`` below
+   * - 14
+     - A whole ``make test`` took 60 to 90 minutes on 8 cores, set by the
+       wake runs and the clock edges of the calibration-type runs.
+     - high
+     - The clock enters the logic through a bridge from a smooth source with
+       no pin buffer, the solver is KLU, the supply moves join the ``cal``
+       run, the aggressor in ``wake`` runs from 0.2 us before the enable to
+       1.2 us after, and ``dcshift`` takes 0.6 us of aggressor.
+     - the CPU table of one whole run in the design notes
+   * - 15
+     - The DC shift was the difference of two measured levels, each rounded
+       to six digits, so the printed figure was rounding.
+     - medium
+     - ``dcshift`` averages out less VDD/2 before and during the aggressor,
+       and prints the ripple on sub and on out beside the shift.
+     - row ``dc_shift`` on the extracted core at every corner
+   * - R1
+     - The whole analog has no direct operating point at reltol 1e-4, so
+       ``stab`` and ``track`` start from a transient and a node may float
+       there.
+     - medium
+     - A keeper on the start-up sense node removes a second DC state with
+       the PTAT loop off and vok high. The vok hysteresis still folds the
+       gmin stepping path, so ``optran`` and the power-up stand in. The
+       design notes give the analysis.
+     - ``startup`` and ``vokramp`` with the keeper; the operating-point
+       checks of the bias in the design notes
+   * - R2
+     - On a fresh machine ``make`` and ``make test`` relied on Python
+       packages installed by hand.
+     - low
+     - Both targets install numpy, scipy, pytest and klayout when the
+       interpreter lacks them.
+     - ``.ci/run`` with an empty HOME, which calls ``make test`` only
+   * - R3
+     - The README figures came from single runs as well as from a whole run.
+     - low
+     - The README table and the datasheet come from one whole run at a named
+       commit.
+     - the README's Results section
+   * - R4
+     - The blocks had been run only at the three corners of the
+       specification, not at its crossings.
+     - medium
+     - ``make crossings`` runs each block's shortest bench, ``stab`` and
+       ``startup`` at four crossings, outside CI.
+     - the crossings table
+   * - R5
+     - dc_shift, pm_low, pm_mid, pm_high and ugb were judged on the schematic
+       core with estimated wire loads.
+     - high
+     - The core is drawn by ``layout/core.tcl`` from the kit's generators,
+       extracted with capacitances, and stands in every bench that holds it.
+     - ``signoff run signoff/core.toml`` (DRC, LVS, ``pm_core``) and the rows
+       of ``signoff/lonvet.toml`` on the extracted core
+   * - F1
+     - Planted layout fault ``layout_swapped_finger``: two fingers of a
+       common-centroid pair joined to the wrong side.
+     - test
+     - none, the fault is a patch applied to a copy
+     - the ``faults`` check of ``signoff/core.toml``, caught by ``lvs``
+   * - F2
+     - Planted circuit fault ``startup_sense_hold``: the keeper and the
+       capacitor that hold the start-up sense node down are left out, so the
+       bias does not start on a 10 us supply ramp with enable high.
+     - test
+     - none, the fault is a patch applied to a copy
+     - the ``faults`` check of ``signoff/lonvet.toml``, caught by the row
+       ``startup`` (4 us at tt in a patched copy)

@@ -160,12 +160,18 @@ Start-up bench blind to a dead bias on the ramp
    so a bias that never started on the supply ramp read as started. It is
    now held to the enabled instance's final bias, since both sit at the same
    supply after the ramp, and the bench prints vok of both instances
-   (``startup_vok``) and the bias current (``startup_bias``). The planted
-   fault ``startup_sense_hold`` leaves out the keeper and the capacitor on
-   the sense node, and gives 4 us and vok low at tt
-   (``signoff sim signoff/lonvet.toml startup --corner tt`` in a patched
-   copy). Leaving out the capacitor alone no longer stops the start-up,
-   because the keeper holds the sense node down.
+   (``startup_vok``) and the bias current (``startup_bias``).
+
+Planted start-up fault that crashed at ff_hot
+   The first start-up fault left out the keeper and the sense-node
+   capacitor. It gave 4 us and vok low at tt, but at ff_hot the run stopped
+   at 105 ns (time step too small at xq1, with or without KLU), and signoff
+   counts a crash as no catch. Leaving out the capacitor alone no longer
+   stops the start-up, because the keeper holds the sense node down. The
+   fault ``startup_sense_hold`` now also leaves out the capacitor on the
+   start node, and gives 4 us and vok low at tt, ss_cold and ff_hot
+   (``signoff sim signoff/lonvet.toml startup`` at each corner in a patched
+   copy).
 
 DC shift below the measure's resolution
    ``dcshift`` subtracted two levels that ``meas`` had averaged and printed

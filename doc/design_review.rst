@@ -250,10 +250,10 @@ faults that show a check can fail.
      - none, the fault is a patch applied to a copy
      - the ``faults`` check of ``signoff/core.toml``, caught by ``lvs``
    * - F2
-     - Planted circuit fault ``startup_sense_hold``: the keeper and the
-       capacitor that hold the start-up sense node down are left out, so the
-       bias does not start on a 10 us supply ramp with enable high.
+     - Planted circuit fault ``startup_sense_hold``: the keeper and the two
+       capacitors that make the start-up kick fire on a supply ramp are left
+       out, so the bias does not start on a 10 us ramp with enable high.
      - test
      - none, the fault is a patch applied to a copy
      - the ``faults`` check of ``signoff/lonvet.toml``, caught by the row
-       ``startup`` (4 us at tt in a patched copy)
+       ``startup`` (4 us at every corner in a patched copy)

@@ -25,7 +25,7 @@ def calibration(path):
     top.plot(time * 1e6, signal, label="in", linewidth=0.8, linestyle="--")
     top.set_ylabel("V")
     top.legend(loc="lower right", fontsize=8)
-    top.set_title("Calibration from reset, tt, nominal devices (schematic)", fontsize=9)
+    top.set_title("Calibration from reset, tt, nominal devices, extracted core", fontsize=9)
     window = (time > 2e-6) & (time < 29e-6)
     bottom.plot(time[window] * 1e6, (out[window] - mid[window]) * 1e3, linewidth=0.8, label="out - mid")
     bottom.plot(time[window] * 1e6, ready[window] * 20, linewidth=0.8, label="ready (scaled)")
@@ -39,16 +39,16 @@ def calibration(path):
 
 def wake(path):
     time, (out, enable) = read_wrdata(path, 2)
-    window = time > 30.5e-6
-    final = out[time > time[-1] - 0.5e-6].mean()
+    window = time > 31.0e-6
+    final = out[time > time[-1] - 0.2e-6].mean()
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
     axis.plot(time[window] * 1e6, (out[window] - final) * 1e3, linewidth=0.8)
     axis.axhline(1.0, color="grey", linewidth=0.5)
     axis.axhline(-1.0, color="grey", linewidth=0.5)
     axis.set_ylim(-20, 20)
-    axis.set_xlabel("time (us), en rises at 31 us")
+    axis.set_xlabel("time (us), en rises at 31.5 us, aggressor from 31.4 us")
     axis.set_ylabel("out - final (mV)")
-    axis.set_title("Wake from power-down with the aggressor on, tt (schematic)", fontsize=9)
+    axis.set_title("Wake from power-down with the aggressor on, tt, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "wake_tt.png", dpi=100)
 

@@ -97,5 +97,6 @@ echo "bias.start_ramp_us = $&ramp_us"
 meas tran t_ok_r when v(vokr)=1.5 rise=1
 let ok_ramp_us = (t_ok_r - 10u) * 1e6
 echo "bias.vok_after_ramp_us = $&ok_ramp_us"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

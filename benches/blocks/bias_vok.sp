@@ -19,5 +19,6 @@ let hyst_mv = (vdd_rise - vdd_fall) * 1e3
 echo "bias.vok_rise_v = $&vdd_rise"
 echo "bias.vok_fall_v = $&vdd_fall"
 echo "bias.vok_hyst_mv = $&hyst_mv"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

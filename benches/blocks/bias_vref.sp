@@ -63,5 +63,6 @@ echo "bias.ibias_27c_ua = $&ibias_27c_ua"
 echo "bias.ibias_85c_ua = $&ibias_85c_ua"
 echo "bias.ibias_3v0_ua = $&ibias_3v0_ua"
 echo "bias.ibias_3v6_ua = $&ibias_3v6_ua"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

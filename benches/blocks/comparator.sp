@@ -80,5 +80,6 @@ echo "comparator.delay_fall_ns = $&delay_fall_ns"
 meas tran ivdd_cycle avg i(vdd) from=300n to=400n
 let idd_cycle_ua = -ivdd_cycle * 1e6
 echo "comparator.idd_cycle_ua = $&idd_cycle_ua"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -23,5 +23,6 @@ meas tran out_flip find v(out) at=$&t_edge
 meas tran mid_flip find v(mid) at=$&t_edge
 let offset_mv = (out_flip - mid_flip) * 1e3
 echo "comparator_offset.offset_mv = $&offset_mv"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

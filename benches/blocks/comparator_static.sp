@@ -21,5 +21,6 @@ let idd_hold_na = -i_hold * 1e9
 echo "comparator_static.idd_precharge_na = $&idd_precharge_na"
 echo "comparator_static.idd_evaluate_na = $&idd_evaluate_na"
 echo "comparator_static.idd_hold_na = $&idd_hold_na"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -65,5 +65,6 @@ alter vin dc=$&vhigh
 op
 let residual_high_mv = 1e3 * (v(out) - v(in))
 echo "residual_high_mv = $&residual_high_mv"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

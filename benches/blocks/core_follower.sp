@@ -122,5 +122,6 @@ meas tran tf2 when v(out)=$&lo fall=1 from=4.5u
 let slew_rise_v_per_us = 1.2e-6 / (tr2 - tr1)
 let slew_fall_v_per_us = 1.2e-6 / (tf2 - tf1)
 print slew_rise_v_per_us slew_fall_v_per_us
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -36,5 +36,6 @@ meas tran out_pd_v avg v(out) from=4u to=5u
 meas tran pg_v avg v(xcore.pg) from=4u to=5u
 meas tran ng_v avg v(xcore.ng) from=4u to=5u
 meas tran ym_v avg v(xcore.xin.ym) from=4u to=5u
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -53,5 +53,6 @@ if abs(op1.out_error_mv) < 50
   let pm_mid_deg = phase_mid
   echo "pm_mid_deg = $&pm_mid_deg"
 end
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -120,5 +120,6 @@ let pm_high_deg = 180 + ph_high
 let ugb_high_mhz = ugb_high / 1e6
 echo "pm_high_deg = $&pm_high_deg"
 echo "ugb_high_mhz = $&ugb_high_mhz"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -46,5 +46,6 @@ meas tran idd_off avg vddc#branch from=0.5u to=0.9u
 let iq_on_ua = -1e6 * idd_on
 let i_disabled_bias_on_ua = -1e6 * idd_off
 print iq_on_ua i_disabled_bias_on_ua
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -34,5 +34,6 @@ let iddl_high_na = -ivddl_high * 1e9
 let iddl_low_na = -ivddl_low * 1e9
 echo "level_down.iddl_high_na = $&iddl_high_na"
 echo "level_down.iddl_low_na = $&iddl_low_na"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

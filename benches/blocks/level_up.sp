@@ -47,5 +47,6 @@ echo "level_up.idd_high_na = $&idd_high_na"
 echo "level_up.idd_low_na = $&idd_low_na"
 echo "level_up.iddl_high_na = $&iddl_high_na"
 echo "level_up.iddl_low_na = $&iddl_low_na"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

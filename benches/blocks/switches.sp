@@ -50,5 +50,6 @@ foreach level 0 0.1 0.2 0.3 0.4 0.45 0.5 0.55 0.6 0.7 0.8 0.9 1
 end
 let pole_min_mhz = $f_pole_min / 1e6
 echo "switches.pole_min_mhz = $&pole_min_mhz"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

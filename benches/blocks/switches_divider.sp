@@ -69,5 +69,6 @@ let inj_late_uv = inj_late * 1e6
 echo "switches_divider.injection_peak_mv = $&inj_peak_mv"
 echo "switches_divider.injection_100ns_uv = $&inj_late_uv"
 echo "switches_divider.follow_diff_uv = $&fol_diff_uv"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

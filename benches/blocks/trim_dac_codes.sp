@@ -114,5 +114,6 @@ echo "trim_dac.half_step_lsb = $&half_lsb"
 meas tran idd avg vdd#branch from=40u to=41u
 let idd_ua = -idd * 1e6
 echo "trim_dac.idd_with_bias_ua = $&idd_ua"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -50,5 +50,6 @@ echo "trim_dac.u_85c_ua = $&u_85c_ua"
 echo "trim_dac.u_3v0_ua = $&u_3v0_ua"
 echo "trim_dac.u_3v6_ua = $&u_3v6_ua"
 echo "trim_dac.u_spread_pct = $&u_spread_pct"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -9,7 +9,7 @@ PACKAGES := numpy scipy pytest klayout
 RTL := rtl/lonvet_sar.sv
 COSIM := build/cosim/lonvet_sar_cosim.so
 
-.PHONY: all setup cosim rtl-bench reset-bench pytest signoff pending test layout layout-rules crossings clean
+.PHONY: all setup cosim rtl-bench reset-bench pytest signoff pending test layout layout-rules crossings characteristics clean
 
 # main whole-circuit bench at the typical corner, on the extracted core
 all: setup cosim layout
@@ -52,7 +52,9 @@ rtl-bench: build/sim/lonvet_sar_tb setup
 	$(PYTHON) -m measure.bench_log build/sim/lonvet_sar_tb.log tests/cases/rtl_misses.txt
 
 reset-bench: build/sim/lonvet_sar_reset_tb
-	$(VVP) -n $< | grep -E '^[a-z_]+ = '
+	/usr/bin/time -f 'cpu_s = %U %S' -o build/sim/reset_cpu.txt $(VVP) -n $< > build/sim/reset.log
+	grep -E '^[a-z_]+ = ' build/sim/reset.log
+	awk '{printf "cpu_s = %.2f\n", $$3 + $$4}' build/sim/reset_cpu.txt
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -85,6 +87,13 @@ layout-rules: layout setup
 crossings: setup cosim layout
 	status=0; $(SIGNOFF) run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml || status=1; \
 		$(PYTHON) doc/crossings_table.py > doc/crossings.rst && exit $$status
+
+# block figures of the datasheet at the three corners, outside CI
+characteristics: setup
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim crossings/characteristics.toml bias_vok bias_vref trim_dac_unit \
+			--corner $$corner --out build/characteristics/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -87,7 +87,10 @@ Characteristics
 
 The rows of the specification and their results are in the README, with the
 run that made each figure. The figures below describe the circuit further.
-All come from the schematic.
+Those of ``cal``, ``startup``, ``iq`` and ``stab`` come from the same whole
+run on a clean clone of commit 45c19d3, with the core extracted from its
+layout. The block figures come from ``make characteristics`` at the same
+commit, on the schematic of the bias and the DAC.
 
 .. list-table::
    :header-rows: 1
@@ -97,52 +100,87 @@ All come from the schematic.
      - Value
      - Run
    * - trim step
-     - 0.52 to 0.60 mV
-     - ``cal`` (``step_mv``), 5 seeds at each corner
+     - 0.53 to 0.63 mV
+     - ``cal`` (``step_mv``), nominal and 5 seeds at each corner
    * - trim range
-     - plus or minus 16.5 to 19.0 mV
-     - ``cal`` (``range_mv``), 5 seeds at each corner
-   * - DAC unit current
-     - 0.191 uA at ss_cold, 27 C
+     - plus or minus 16.7 to 19.9 mV
+     - ``cal`` (``range_mv``), nominal and 5 seeds at each corner
+   * - final code
+     - 29 to 32
+     - ``cal`` (``code``), nominal and 5 seeds at each corner
+   * - DAC unit current at 27 C
+     - 0.191 (ss_cold) to 0.233 uA (ff_hot)
      - ``benches/blocks/trim_dac_unit.sp``
    * - vref
-     - 1.032 to 1.046 V over 0 to 85 C and 3.0 to 3.6 V
+     - 1.034 to 1.046 V over 0 to 85 C and 3.0 to 3.6 V
      - ``benches/blocks/bias_vref.sp`` at the three corners
    * - vok rise on a slow ramp
-     - 2.917 to 2.945 V
-     - ``vokramp`` at the three corners
+     - 2.876 to 2.907 V on nominal devices
+     - ``benches/blocks/bias_vok.sp`` at the three corners
    * - vok hysteresis
-     - 67 to 74 mV
+     - 46 to 52 mV
      - ``benches/blocks/bias_vok.sp`` at the three corners
    * - bias current
      - 8.2 uA (ss_cold) to 13.9 uA (ff_hot)
-     - ``startup``
-   * - quiescent current
-     - 0.345 (ss_cold) to 0.659 mA (ff_hot)
+     - ``startup`` (``bias_ua``)
+   * - quiescent current at tt
+     - 0.476 mA
      - ``iq``
    * - unity-gain bandwidth at VDD/2
-     - 22.1 (ss_cold) to 36.9 MHz (ff_hot)
+     - 23.7 (ss_cold) to 37.7 MHz (ff_hot)
      - ``stab``
+   * - loop gain at 1 kHz, VDD/2
+     - 85.5 to 89.3 dB
+     - ``stab`` (``a0_mid_db``)
    * - divider time constant
-     - 0.13 (ff_hot) to 0.35 us (ss_cold)
+     - 0.13 (ff_hot) to 0.34 us (ss_cold)
      - ``cal`` (``mid_tau_us``)
+   * - substrate ripple at the tie with the aggressor on
+     - 6.5 to 8.4 mVpp
+     - ``dcshift`` (``sub_ripple_mv``)
+   * - output ripple with the aggressor on
+     - 0.24 to 0.41 mVpp
+     - ``dcshift`` (``out_ripple_mv``)
+   * - core area
+     - 38964 um2
+     - ``signoff run signoff/core.toml``
+
+At ff_hot one of the nine runs of ``trim_dac_unit`` (three temperatures by
+three supplies) stops before the enable, so only the 27 C figure at 3.3 V is
+given there.
 
 Plots
 -----
 
-Both plots are drawn by ``doc/plot_runs.py`` from the records that the
-``cal`` and ``wake`` benches write at tt with nominal devices in a whole
-``signoff run`` (``build/signoff/lonvet/spec/cal/tt/cal_out.txt`` and
-``build/signoff/lonvet/spec/wake/tt/wake_out.txt``). They show the schematic.
+The two plots of the runs are drawn by ``doc/plot_runs.py`` from the records
+that the ``cal`` and ``wake`` benches wrote at tt with nominal devices in the
+whole run at commit 45c19d3 (``build/signoff/lonvet/spec/cal/tt/cal_out.txt``
+and ``build/signoff/lonvet/spec/wake/tt/wake_out.txt``). They show the
+extracted core.
 
 .. image:: cal_tt.png
 
 The calibration from reset. The core follows mid, integrates open loop for
-3 us for each of the six bits, and ready rises at 28.35 us. After ready the
-input steps to 0.5 V and then to VDD-0.5 V.
+3 us for each of the six bits, and ready rises at 28.36 us. After ready the
+input steps to 0.5 V and to VDD-0.5 V, then back to VDD/2 while the supply
+moves to 3.6 V and to 3.0 V with the code kept.
 
 .. image:: wake_tt.png
 
 The wake from a 2 us power-down with the trim code retained, the input at
-VDD-0.2 V and the aggressor switching from 30.7 us. The grey lines are the
-1 mV band.
+VDD-0.2 V and the aggressor switching from 31.4 us. The grey lines are the
+1 mV band around the average of the last 0.2 us.
+
+Layout
+------
+
+The core (input stage, output stage and compensation) is drawn by
+``layout/core.tcl`` in Magic from the kit's device generators, and
+``doc/plot_layout.py`` draws the picture below from its GDS. Each input pair
+is a two-dimensional common centroid with dummies at the ends, the folding
+sources, the lower mirror and their cascodes are interdigitated, and the two
+Miller branches are mirror images about the gap between the wells. A p+ ring
+tied to sub surrounds the NMOS and an n+ ring tied to vdd the PMOS. Every
+substrate tie of the core is on its sub pin.
+
+.. image:: core_layout.png

@@ -103,6 +103,16 @@ vokramp stopped while vok rose
    solver and gave the same level as any run that passed, to 2 uV.
    ``vokramp`` keeps the sparse solver, at 10 to 18 CPU-seconds a run.
 
+Time step too small at the unit emitter
+   Several runs stop with the time step too small at xq1, the unit emitter
+   of the PTAT loop: some ``vokramp`` seeds with KLU (see above), the
+   start-up fault without its capacitors at ff_hot, and one of the nine runs
+   of ``benches/blocks/trim_dac_unit.sp`` at ff_hot, at 1.498 us just before
+   the enable (``make characteristics``). The last stops with KLU or without,
+   and with an NMOS clamp from the emitter to vss in power-down. The cause
+   has not been found. Every bench of the sign-off runs through at every
+   corner and seed.
+
 Whole-circuit benches
 ---------------------
 
@@ -228,3 +238,73 @@ Loop-gain operating point with 10 ns steps
    8 us with a 3 us supply ramp, which gave the same phase margins to 0.01
    degree at tt and ss_cold in 207 and 339 CPU-seconds. ``track`` uses the
    same transient.
+
+CPU time of one whole run
+   The table is from the ``cpu_s`` that every bench printed in one
+   ``.ci/run`` on a clean clone of commit 45c19d3, on 8 cores. The whole
+   ``.ci/run`` took 1505 s, and ``signoff run signoff/lonvet.toml`` judged
+   every row of the extracted core there.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - CPU-seconds each
+        - Total CPU-seconds
+      * - ``wake``
+        - 3
+        - 1122 to 1272
+        - 3537
+      * - ``cal``
+        - 18
+        - 124 to 161
+        - 2499
+      * - ``dcshift``
+        - 3
+        - 411 to 431
+        - 1265
+      * - ``stab``
+        - 3
+        - 182 to 289
+        - 681
+      * - ``startup`` with the planted fault
+        - 3
+        - 131 to 137
+        - 404
+      * - ``startup``
+        - 3
+        - 120 to 126
+        - 366
+      * - ``vokramp``
+        - 15
+        - 15 to 22
+        - 247
+      * - ``track``
+        - 3
+        - 40 to 51
+        - 135
+      * - ``vramp``
+        - 1
+        - 131
+        - 131
+      * - ``pm`` of ``signoff/core.toml``
+        - 3
+        - 21
+        - 63
+      * - ``iq``
+        - 1
+        - 24
+        - 24
+      * - ``ipd``
+        - 1
+        - 16
+        - 16
+      * - all
+        - 57
+        -
+        - 9368 (156 CPU-minutes)
+
+   The logic benches in Icarus, pytest, the layout and its DRC, LVS and
+   extraction are not in the table. ``reset`` printed no ``cpu_s`` in that
+   run and prints it since.

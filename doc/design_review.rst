@@ -36,11 +36,10 @@ the fix and the test or run that covers it. A row whose cover is marked
      - The aggressor rings after every edge, so a wake run with 9 us of
        aggressor costs 12 to 34 CPU-minutes and CI overruns.
      - high
-     - The aggressor runs from 0.3 us before enable to 3.5 us after in
-       ``wake``, and for 1.5 us in ``dcshift``. Every bench prints its CPU
-       time as ``cpu_s``. A ``wake`` run still takes 62 to 69 minutes of CPU
-       and ``dcshift`` about 13, so the whole sign-off run takes 60 to 90
-       minutes on 8 cores, above the 30-minute aim.
+     - The aggressor runs only while the row needs it: in ``wake`` from
+       0.1 us before the enable to 0.7 us after, in ``dcshift`` for 0.6 us.
+       Every bench prints its CPU time as ``cpu_s``. See row 14 for the run
+       time that this gives.
      - ``cpu_s`` of every bench; the CI run time
    * - 4
      - A 60 ns en-low pulse inside an integration is missed by the clocked
@@ -194,8 +193,9 @@ faults that show a check can fail.
      - high
      - The clock enters the logic through a bridge from a smooth source with
        no pin buffer, the solver is KLU, the supply moves join the ``cal``
-       run, the aggressor in ``wake`` runs from 0.2 us before the enable to
-       1.2 us after, and ``dcshift`` takes 0.6 us of aggressor.
+       run, the aggressor in ``wake`` runs from 0.1 us before the enable to
+       0.7 us after, and ``dcshift`` takes 0.6 us of aggressor. One whole
+       ``.ci/run`` took 1505 s and 156 CPU-minutes, at most 21 in one run.
      - the CPU table of one whole run in the design notes
    * - 15
      - The DC shift was the difference of two measured levels, each rounded
@@ -213,8 +213,9 @@ faults that show a check can fail.
        the PTAT loop off and vok high. The vok hysteresis still folds the
        gmin stepping path, so ``optran`` and the power-up stand in. The
        design notes give the analysis.
-     - ``startup`` and ``vokramp`` with the keeper; the operating-point
-       checks of the bias in the design notes
+     - rows ``startup`` and ``vok_level`` with the keeper. The operating
+       point sweeps of the bias that the design notes give were one-off runs
+       and have no committed bench.
    * - R2
      - On a fresh machine ``make`` and ``make test`` relied on Python
        packages installed by hand.

@@ -101,7 +101,7 @@ vokramp stopped while vok rose
    the default largest step, three of fifteen at tt and ss_cold with the step
    held to 20 ns. Each of these decks ran through with the default sparse
    solver and gave the same level as any run that passed, to 2 uV.
-   ``vokramp`` keeps the sparse solver, at 10 to 18 CPU-seconds a run.
+   ``vokramp`` keeps the sparse solver, at 15 to 22 CPU-seconds a run.
 
 Time step too small at the unit emitter
    Several runs stop with the time step too small at xq1, the unit emitter
@@ -141,9 +141,8 @@ No operating point at reltol 1e-4
    the hysteresis, which the vok_level row needs, so it was kept. The fold
    lies on the solver's path. Above the rise of vok the divider tap stays
    clear of vref, so the hysteresis gives one state at supplies of 3.0 to
-   3.6 V. The power-up of the
-   transient benches and the ``optran`` of ``stab`` and ``track`` stand in
-   for a direct operating point.
+   3.6 V. The power-up of the transient benches and the ``optran`` of
+   ``stab`` and ``track`` stand in for a direct operating point.
 
 Tracking as a DC sweep
    With ``optran`` a DC sweep fell back to a transient at most points and
@@ -187,10 +186,10 @@ DC shift below the measure's resolution
    ``dcshift`` subtracted two levels that ``meas`` had averaged and printed
    to six digits, so its 0 and 0.001 mV were rounding. It now averages out
    less VDD/2 over 2.0 to 2.5 us and over 2.8 to 3.1 us with the aggressor on
-   from 2.5 us, and prints the ripple on sub and on out beside the shift. At
-   tt on the extracted core the shift is 23 nV with 7.5 mVpp on sub and
-   0.32 mVpp on out (``signoff sim signoff/lonvet.toml dcshift --corner
-   tt``), so the aggressor reaches the core and the follower rejects it.
+   from 2.5 us, and prints the ripple on sub and on out beside the shift. In
+   the whole run at commit 45c19d3 the shift on the extracted core is at
+   most 0.6 uV (ss_cold), with 6.5 to 8.4 mVpp on sub and 0.24 to 0.41 mVpp
+   on out, so the aggressor reaches the core and the follower rejects it.
 
 Run time
 --------
@@ -215,7 +214,7 @@ Supply moves joined to the calibration run
 vok level on the bias alone
    ``vokramp`` ran the whole analog through a 200 us supply ramp. Only the
    bias and the vok shifter take part in the decision, so the bench now runs
-   them alone with the gate loads on the bias lines, at 20 to 27
+   them alone with the gate loads on the bias lines, at 15 to 22
    CPU-seconds a seed.
 
 Aggressor cost on the extracted core

@@ -23,36 +23,24 @@ xc3 vdd vbp cap_cmim w=25e-6 l=25e-6 m=1  $ same as xc1
 xc4 vdd vcp cap_cmim w=25e-6 l=25e-6 m=1  $ same as xc1
 
 * ptat loop
-xm10 a1 vbg vdd vdd sg13_hv_pmos w=12u l=12u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u  $ 2 uA, long for low clm, large for matching
-xm11 vbg vbg vdd vdd sg13_hv_pmos w=12u l=12u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u  $ same as xm10
+xm10 a1 vbg vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 2 uA, long for low clm
+xm11 vbg vbg vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ same as xm10
 xm12 a1 a1 e1 sub sg13_hv_nmos w=40u l=8u ng=1 as=12p ad=12p ps=80.6u pd=80.6u  $ long against dibl, low offset
 xm13 vbg a1 s2 sub sg13_hv_nmos w=40u l=8u ng=1 as=12p ad=12p ps=80.6u pd=80.6u  $ same as xm12
-xr2 s2 e2 sub rppd w=1e-6 l=51.1e-6 m=1 b=1  $ dvbe over r gives 2 uA, wide for matching
-
-* dvbe pair
-* build both sides from eight instances, because the kit gives every npn
-* instance its own 10 % emitter area error whatever its nx, and vref carries
-* the dvbe error about six times over
-xq1a e1 e1 vss sub npn13G2 nx=1 selft=0  $ unit emitter
-xq1b e1 e1 vss sub npn13G2 nx=1 selft=0
-xq1c e1 e1 vss sub npn13G2 nx=1 selft=0
-xq1d e1 e1 vss sub npn13G2 nx=1 selft=0
-xq1e e1 e1 vss sub npn13G2 nx=1 selft=0
-xq1f e1 e1 vss sub npn13G2 nx=1 selft=0
-xq1g e1 e1 vss sub npn13G2 nx=1 selft=0
-xq1h e1 e1 vss sub npn13G2 nx=1 selft=0
-xq2a e2 e2 vss sub npn13G2 nx=8 selft=0  $ eight unit emitters each for dvbe
-xq2b e2 e2 vss sub npn13G2 nx=8 selft=0
-xq2c e2 e2 vss sub npn13G2 nx=8 selft=0
-xq2d e2 e2 vss sub npn13G2 nx=8 selft=0
-xq2e e2 e2 vss sub npn13G2 nx=8 selft=0
-xq2f e2 e2 vss sub npn13G2 nx=8 selft=0
-xq2g e2 e2 vss sub npn13G2 nx=8 selft=0
-xq2h e2 e2 vss sub npn13G2 nx=8 selft=0
+xr2 s2 e2 sub rppd w=0.5e-6 l=52e-6 m=1 b=0  $ dvbe over r gives 2 uA
+xq1 e1 e1 vss sub npn13G2 nx=1 selft=0  $ unit emitter
+xq2a e2 e2 vss sub npn13G2 nx=1 selft=0  $ eight units for dvbe
+xq2b e2 e2 vss sub npn13G2 nx=1 selft=0
+xq2c e2 e2 vss sub npn13G2 nx=1 selft=0
+xq2d e2 e2 vss sub npn13G2 nx=1 selft=0
+xq2e e2 e2 vss sub npn13G2 nx=1 selft=0
+xq2f e2 e2 vss sub npn13G2 nx=1 selft=0
+xq2g e2 e2 vss sub npn13G2 nx=1 selft=0
+xq2h e2 e2 vss sub npn13G2 nx=1 selft=0
 
 * reference output
-xm14 vref vbg vdd vdd sg13_hv_pmos w=12u l=12u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u  $ same as xm10
-xr3 vref e3 sub rppd w=0.5e-6 l=36.55e-6 m=1 b=8  $ ptat gain cancels vbe slope
+xm14 vref vbg vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ same as xm10
+xr3 vref e3 sub rppd w=0.5e-6 l=36e-6 m=1 b=8  $ ptat gain cancels vbe slope
 xq3 e3 e3 vss sub npn13G2 nx=1 selft=0  $ unit emitter
 xc5 vref vss cap_cmim w=10e-6 l=10e-6 m=1  $ quiet input for the dac
 
@@ -93,18 +81,18 @@ xm41 low vbn vss sub sg13_hv_nmos w=0.8u l=2u ng=1 as=0.24p ad=0.24p ps=2.2u pd=
 xm42 low en_h vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ clamp, minimum size
 
 * supply divider
-xr10 vdd d1 sub rhigh w=2e-6 l=171e-6 m=1 b=8  $ about 1.1 Mohm, 1.7 uA string, wide for ratio matching
-xr11 d1 d0 sub rhigh w=2e-6 l=15e-6 m=1 b=0  $ hysteresis step, about 50 mV
-xr12 d0 dg sub rhigh w=2e-6 l=97.2e-6 m=1 b=8  $ rise near 2.90 V at ss_cold
+xr10 vdd d1 sub rhigh w=0.5e-6 l=40e-6 m=1 b=8  $ about 1.1 Mohm, 1.7 uA string
+xr11 d1 d0 sub rhigh w=0.5e-6 l=5.7e-6 m=1 b=0  $ hysteresis step, about 50 mV
+xr12 d0 dg sub rhigh w=0.5e-6 l=22.63e-6 m=1 b=8  $ rise near 2.90 V at ss_cold
 xm50 dg en_h vss sub sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ low ron against the string
 xm51 d1 vddok d0 sub sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ lowers the trip once high
 
 * supply comparator
-xm52 oc1 d0 tail sub sg13_hv_nmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  $ large for low offset
-xm53 oc2 vref tail sub sg13_hv_nmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  $ same as xm52
+xm52 oc1 d0 tail sub sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ long for low offset
+xm53 oc2 vref tail sub sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ same as xm52
 xm54 tail vbn vss sub sg13_hv_nmos w=0.8u l=1u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u  $ 2 uA tail
-xm55 oc1 oc1 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 1 uA per side, large for low offset
-xm56 oc2 oc1 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ same as xm55
+xm55 oc1 oc1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 1 uA per side
+xm56 oc2 oc1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ same as xm55
 xm57 dip oc2 vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ second gain stage
 xm58 dip vbn vss sub sg13_hv_nmos w=0.4u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u  $ 1 uA load
 xm59 oc1 en_h vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ clamp, minimum size

@@ -88,12 +88,31 @@ vok rise too close to 3.0 V at ss_cold
    calibrate. The lower divider resistor was lengthened from 22.4 to 22.63 um
    and the hysteresis resistor shortened from 10 to 5.7 um. vok now rises at
    2.907 V at ss_cold and falls about 50 mV lower, and ``vokramp`` runs with
-   five seeds at every corner. The seeds spread the rise over 2.80 to
+   five seeds at every corner. The seeds then spread the rise over 2.80 to
    2.98 V (``signoff sim signoff/lonvet.toml vokramp --samples 5`` at each
    corner, with the keeper below), a sigma of 55 to 71 mV, far above the
-   estimate of 18 mV. The row is met by the five seeds, with 1 mV to spare
-   at ff_hot and 21 mV at ss_cold. Which device sets the spread has not been
-   analysed yet.
+   estimate of 18 mV, and the row was met with 1 mV to spare at ff_hot.
+
+vok spread set by the npn pair
+   With mismatch switched on for one group of devices at a time in a fast
+   ramp deck at ff_hot, the npn pair of the PTAT loop gave 59 to 64 mV of
+   the 73 mV sigma referred to VDD, the PMOS mirror 16 to 22, the divider 10
+   to 14 and the comparator pair 9. The kit gives each npn instance its own
+   emitter area error of 10 %, whatever its nx, and vref carries the dvbe
+   error about six times over. A first attempt built both sides of the dvbe
+   pair from eight instances (eight unit emitters against eight instances
+   of nx=8), with a 12u/12u PTAT mirror, a 2 um wide divider and a larger
+   supply comparator at the same currents and ratios. On the bias alone the
+   five seeds spread over 2.840 to 2.942 V, a sigma of 25 to 35 mV. In a
+   whole ``.ci/run`` of commit da39169 the rows vok_level and startup were
+   met, but the ``wake`` output at ss_cold was still moving by about 1 mV
+   per 0.1 us at the end of the record (settling error), and ``dcshift`` at
+   ss_cold stopped with the time step too small at the unit emitter. The
+   change was taken back, so the spread of 2.80 to 2.98 V stands. Sixteen
+   instances a side gave 10 to 15 mV on the bias alone but stopped one
+   ``bias_vref`` run the same way. Wider xm12 and xm13 slowed vref on a fast
+   ramp so that vok rose near 2.0 V. The next attempt must keep the bias
+   settling after a wake as it is now.
 
 vokramp stopped while vok rose
    With KLU, some seeds stopped with the time step too small at the PTAT

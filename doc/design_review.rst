@@ -177,7 +177,10 @@ faults that show a check can fail.
        nominal devices only.
      - medium
      - The supply divider was re-ratioed so that vok rises near 2.90 V at
-       ss_cold, with about 50 mV of hysteresis.
+       ss_cold, with about 50 mV of hysteresis. The seeds then showed a
+       sigma of about 60 mV, set by the npn pair. An attempt that halved it
+       slowed the wake at ss_cold and was taken back, so the row is met with
+       1 mV to spare at ff_hot (design notes).
      - row ``vok_level`` with five seeds at every corner (``vokramp``)
    * - 13
      - The start-up bench normalised the ramped instance to its own final

@@ -6,6 +6,9 @@ CONFIG := signoff/lonvet.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := numpy scipy pytest klayout
 
+# every configuration is run even after one fails, and status records a failure
+RUN_CONFIGS = status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done
+
 RTL := rtl/lonvet_sar.sv
 COSIM := build/cosim/lonvet_sar_cosim.so
 
@@ -60,15 +63,14 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup cosim layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	$(RUN_CONFIGS); exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 test: setup cosim layout layout-rules pytest rtl-bench
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
-		$(MAKE) -s pending; exit $$status
+	$(RUN_CONFIGS); $(MAKE) -s pending; exit $$status
 
 # core layout from the kit's device generators, with stdin closed so that a failing script cannot hang
 layout:

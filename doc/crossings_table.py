@@ -106,9 +106,11 @@ def main():
                 lines.append("     - *no value*\n")
                 failures += 1
                 continue
-            mark = "" if meets(row, value) else " (fails)"
-            failures += 0 if mark == "" else 1
-            lines.append(f"     - {value:.4g}{mark}\n")
+            if meets(row, value):
+                lines.append(f"     - {value:.4g}\n")
+            else:
+                lines.append(f"     - {value:.4g} (fails)\n")
+                failures += 1
 
     verdict = report.get("verdict", "unknown")
     lines.append(f"\nThe table was written by ``doc/crossings_table.py`` from the run of ``make crossings``"

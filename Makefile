@@ -11,8 +11,9 @@ RUN_CONFIGS = status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || 
 
 RTL := rtl/lonvet_sar.sv
 COSIM := build/cosim/lonvet_sar_cosim.so
+OSDI := build/model/lonvet_amp.osdi
 
-.PHONY: all setup cosim rtl-bench reset-bench pytest signoff pending test layout layout-rules crossings characteristics clean
+.PHONY: all setup cosim model rtl-bench reset-bench pytest signoff pending test layout layout-rules crossings characteristics clean
 
 # main whole-circuit bench at the typical corner, on the extracted core
 all: setup cosim layout
@@ -31,6 +32,12 @@ build/python.stamp:
 	touch $@
 
 cosim: $(COSIM)
+
+model: $(OSDI)
+
+$(OSDI): model/lonvet_amp.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # vlnggen names its library after the first .v file, so it is renamed here
 $(COSIM): $(RTL) benches/cosim/lonvet_sar_cosim.sv
@@ -62,14 +69,14 @@ reset-bench: build/sim/lonvet_sar_reset_tb
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim layout
+signoff: setup cosim model layout
 	$(RUN_CONFIGS); exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: setup cosim layout layout-rules pytest rtl-bench
+test: setup cosim model layout layout-rules pytest rtl-bench
 	$(RUN_CONFIGS); $(MAKE) -s pending; exit $$status
 
 # core layout from the kit's device generators, with stdin closed so that a failing script cannot hang

@@ -68,6 +68,7 @@ let db_high = vdb(t_high)
 let ph_low = 180 + 180/pi*cph(t_low)
 let ph_mid = 180 + 180/pi*cph(t_mid)
 let ph_high = 180 + 180/pi*cph(t_high)
+wrdata stab_loop.txt db_low ph_low db_mid ph_mid db_high ph_high
 meas ac f_low when db_low=0
 meas ac f_mid when db_mid=0
 meas ac f_high when db_high=0

@@ -36,6 +36,7 @@ let centre = supply / 2
 meas tran error_mid find error when v(in)=centre
 let deviation = abs(error - error_mid)
 meas tran worst max deviation from=10u to=1010u
+wrdata track_error.txt v(in) error
 let error_mv = worst * 1e3
 let error_mid_mv = error_mid * 1e3
 echo "error_mv = $&error_mv"

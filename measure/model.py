@@ -22,7 +22,8 @@ VALUE = re.compile(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)
 
 # block runs that set the parameters, and the figures that each must print
 CHARACTERISATION = {
-    "characterize": ["loop_a0_db", "loop_ugb_mhz", "loop_pm_deg", "offset_mid_mv", "step_mv", "half_step_mv",
+    "loop": ["loop_a0_db", "loop_ugb_mhz", "loop_pm_deg"],
+    "characterize": ["offset_mid_mv", "step_mv", "half_step_mv",
                      "tau_mid_us", "slew_up_v_per_us", "slew_down_v_per_us", "swing_low_mv", "swing_high_mv"],
     "comparator": ["offset_comparator_mv"],
     "bias": ["bias_start_us", "vok_rise_v", "vok_fall_v"],

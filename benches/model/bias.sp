@@ -24,9 +24,16 @@ cps vdds vbps 1p
 .control
 save vpa#branch voka vdds voks
 tran 20n 420u
+* last entry into the 5% band after enable, since the kick overshoots
 meas tran i_final find vpa#branch at=30u
 let lo = i_final * 0.95
-meas tran t_start when vpa#branch=lo rise=1 td=2u
+let hi = i_final * 1.05
+meas tran t_lo when vpa#branch=lo rise=last
+meas tran t_hi when vpa#branch=hi fall=last
+let t_start = t_lo
+if t_hi > t_lo
+  let t_start = t_hi
+end
 let start_us = (t_start - 2u) * 1e6
 echo "bias_start_us = $&start_us"
 let half = 1.5

@@ -1,5 +1,5 @@
-* loop gain at VDD/2, then offset against code, half-step cell, divider,
-* slew rates and swing of the whole analog from one transient
+* offset against code, half-step cell, divider, slew rates and swing of the
+* whole analog from one transient
 
 vdd vdd 0 {vdd}
 vl vddl 0 {vddl}
@@ -10,11 +10,9 @@ xsub agnd sub bench_substrate
 vsig sig 0 pwl(0 {vdd/2} 9u {vdd/2} 9.001u 0.5 11u 0.5 11.001u {vdd-0.5}
 + 13u {vdd-0.5} 13.001u 0.5 15u 0.5 15.001u 0 17u 0 17.001u {vdd})
 rsig sig in 1k
-xdut vdd 0 sub vddl in out sense en code0 code1 code2 code3 code4 code5
+xdut vdd 0 sub vddl in out out en code0 code1 code2 code3 code4 code5
 + sel_cal fb_open div_en strobe dec vok lonvet_analog
 xload out 0 bench_load
-vt out sense dc 0 ac 0
-it 0 sense dc 0 ac 0
 
 * code 32, 0, 63, then 32 with the half-step cell and the divider on
 vc5 l5 0 pwl(0 {vddl} 2u {vddl} 2.001u 0 4u 0 4.001u {vddl})
@@ -34,28 +32,9 @@ vstb strobe 0 0
 .csparam supply={vdd}
 
 .control
-save v(in) v(out) v(sense) v(xdut.mid) i(vt)
+save v(in) v(out) v(xdut.mid)
 optran 0 0 0 2n 8u 3u
 
-* return ratio by the Tian method, probe between out and the feedback gate
-alter it ac = 0
-alter vt ac = 1
-ac dec 20 100 10g
-alter vt ac = 0
-alter it ac = 1
-ac dec 20 100 10g
-let t_mid = -1/(1-1/(2*(ac1.i(vt)*ac2.v(sense) - ac1.v(sense)*ac2.i(vt)) - ac1.v(sense) - ac2.i(vt)))
-let db_mid = vdb(t_mid)
-let ph_mid = 180 + 180/pi*cph(t_mid)
-meas ac f_unity when db_mid=0
-meas ac pm_deg find ph_mid when db_mid=0
-meas ac a0_db find db_mid at=100
-let ugb_mhz = f_unity/1e6
-echo "loop_a0_db = $&a0_db"
-echo "loop_ugb_mhz = $&ugb_mhz"
-echo "loop_pm_deg = $&pm_deg"
-
-alter it ac = 0
 tran 10n 19u
 let error = v(out) - v(in)
 let error_mid = v(out) - v(xdut.mid)

@@ -11,8 +11,11 @@ RUN_CONFIGS = status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || 
 
 RTL := rtl/lonvet_sar.sv
 COSIM := build/cosim/lonvet_sar_cosim.so
+FLOW := build/flow/done
+ROUTED := build/flow/results/ihp-sg13g2/lonvet_sar/base/6_final.v
+CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 
-.PHONY: all setup cosim rtl-bench reset-bench pytest signoff pending test layout layout-rules crossings characteristics clean
+.PHONY: all setup cosim rtl-bench reset-bench flow flow-bench pytest signoff pending test layout layout-rules crossings characteristics clean
 
 # main whole-circuit bench at the typical corner, on the extracted core
 all: setup cosim layout
@@ -49,27 +52,43 @@ build/sim/lonvet_sar_reset_tb: $(RTL) tests/lonvet_sar_reset_tb.sv
 	mkdir -p build/sim
 	$(IVERILOG) -g2012 -o $@ $^
 
+# the kit's cell models draw warnings on their specify blocks, which are not used
+build/sim/lonvet_sar_reset_routed_tb: $(FLOW) tests/lonvet_sar_reset_tb.sv
+	mkdir -p build/sim
+	$(IVERILOG) -g2012 -o $@ $(ROUTED) $(CELL_MODELS) tests/lonvet_sar_reset_tb.sv \
+		> build/sim/reset_routed_compile.log 2>&1 || { grep -v 'sorry: ifnone' build/sim/reset_routed_compile.log; exit 1; }
+
 # fails on any failed check that is not a listed miss
 rtl-bench: build/sim/lonvet_sar_tb setup
 	$(VVP) -n $< > build/sim/lonvet_sar_tb.log
 	$(PYTHON) -m measure.bench_log build/sim/lonvet_sar_tb.log tests/cases/rtl_misses.txt
 
-reset-bench: build/sim/lonvet_sar_reset_tb
-	/usr/bin/time -f 'cpu_s = %U %S' -o build/sim/reset_cpu.txt $(VVP) -n $< > build/sim/reset.log
-	grep -E '^[a-z_]+ = ' build/sim/reset.log
-	awk '{printf "cpu_s = %.2f\n", $$3 + $$4}' build/sim/reset_cpu.txt
+# the same reset test on the RTL and on the routed netlist, failing on any unknown output
+reset-bench: build/sim/lonvet_sar_reset_tb build/sim/lonvet_sar_reset_routed_tb
+	/usr/bin/time -f '%U %S' -o build/sim/reset_cpu.txt sh -c '$(VVP) -n build/sim/lonvet_sar_reset_tb > build/sim/reset_rtl.log \
+		&& $(VVP) -n build/sim/lonvet_sar_reset_routed_tb > build/sim/reset_routed.log'
+	$(PYTHON) -m measure.reset_report build/sim/reset_rtl.log build/sim/reset_routed.log build/sim/reset_cpu.txt
+
+flow: $(FLOW)
+
+# the logic's OpenROAD flow, run again when the RTL or a file of flow/ changes
+$(FLOW): $(RTL) $(wildcard flow/*)
+	flow/run.sh run
+
+flow-bench: $(FLOW)
+	PYTHON=$(PYTHON) flow/run.sh report
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim layout
+signoff: setup cosim layout flow
 	$(RUN_CONFIGS); exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: setup cosim layout layout-rules pytest rtl-bench
+test: setup cosim layout flow layout-rules pytest rtl-bench
 	$(RUN_CONFIGS); $(MAKE) -s pending; exit $$status
 
 # core layout from the kit's device generators, with stdin closed so that a failing script cannot hang

@@ -144,6 +144,9 @@ commit, on the schematic of the bias and the DAC.
    * - core area
      - 38964 um2
      - ``signoff run signoff/core.toml``
+   * - calibration logic, routed
+     - 13118 um2 core (5000 um2 in 332 cells)
+     - ``make flow-bench`` (``area_um2``, ``cell_area_um2``, ``cells``)
 
 At ff_hot one of the nine runs of ``trim_dac_unit`` (three temperatures by
 three supplies) stops before the enable, so only the 27 C figure at 3.3 V is

@@ -325,4 +325,6 @@ CPU time of one whole run
 
    The logic benches in Icarus, pytest, the layout and its DRC, LVS and
    extraction are not in the table. ``reset`` printed no ``cpu_s`` in that
-   run and prints it since.
+   run and prints it since. The OpenROAD flow of the logic came later and took
+   106 to 116 CPU-seconds in each of seven runs of ``make flow`` outside a
+   whole run, with two threads.

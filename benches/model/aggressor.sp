@@ -1,4 +1,5 @@
 * dc output shift of the follower at VDD/2 when the aggressor turns on
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-6 klu
 
 * supplies ramp up from zero and the run starts there (uic), because the direct
 * operating point does not converge at reltol 1e-4

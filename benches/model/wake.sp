@@ -1,4 +1,5 @@
 * wake of the follower from power-down with a fixed code and no aggressor
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-6 klu
 
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 vl vddl 0 pwl(0 0 0.2u {vddl})

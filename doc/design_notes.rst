@@ -210,6 +210,70 @@ DC shift below the measure's resolution
    most 0.6 uV (ss_cold), with 6.5 to 8.4 mVpp on sub and 0.24 to 0.41 mVpp
    on out, so the aggressor reaches the core and the follower rejects it.
 
+Model
+-----
+
+The figures in this section come from ``signoff sim signoff/lonvet.toml
+model`` at each corner and from reruns of the model's wake deck in the same
+run folders, with the core extracted and the other blocks as schematics.
+
+Model solution not a number
+   The first model gave NaN on every node at the first Newton step. Two
+   causes were found. A macro argument such as ``V(en, vss)`` was split at
+   its comma by the preprocessor, and the width of the logic thresholds was
+   2% of vddl, which is 0 V in the first iteration. Pin voltages are now
+   read inside the macro, and the width is a fixed 20 mV.
+
+Loop gain in the transient deck
+   The loop-gain analyses first shared the deck whose PWL sources step the
+   code, the input and the divider. Their ``optran`` operating point failed
+   with the time step too small at tt (the transient's own operating point
+   in the same deck converged). The loop gain now has its own deck with
+   fixed sources, as in ``stab``.
+
+Comparator offset with high source resistance
+   With out fed through 1 kohm and mid through 10 kohm and 10 pF, the
+   comparator never flipped over a 20 mV ramp at tt. Kickback from the
+   latch disturbs an input without a large capacitance. In the circuit out
+   carries the 5 pF load and mid its decoupling capacitor, and the whole-
+   circuit calibrations decide correctly, so the deck feeds both inputs
+   through 10 ohm as the comparator's block bench does.
+
+Aggressor and wake decks stopped at ss_cold
+   The model's aggressor deck stopped with the time step too small at the
+   PTAT emitter xq1 at ss_cold, 0.19 us into the supply ramp. The power-up
+   decks now take the options of the sign-off decks (``abstol=1e-11
+   vntol=1e-6 klu``), and the run at ss_cold completes.
+
+Wake against the transistors
+   The row model_wake holds the model's wake within 15% of the transistors'
+   on the same deck (code 32 by fixed levels, no aggressor, in at VDD-0.2 V).
+   Three forms of the wake were tried, each with its parameters from block
+   runs only.
+
+   1. The core's transconductance and slew scaled with a first-order bias
+      delay whose time constant is the bias block's start-up time over
+      ln 20. Error 4.4% at tt, 23% at ss_cold (model 0.351 us against
+      0.456 us) and 11% at ff_hot. The transistors hold out near 0.1 V for
+      0.2 us at ss_cold and then slew at the full rate, while the model
+      starts at once and gains speed slowly.
+   2. The core drives only once the first-order delay passes half, and the
+      time constant comes from a separate run that measures the delay from
+      en until out leaves the ground with in at VDD/2. Error 10% at tt, 13%
+      at ss_cold and 26% at ff_hot, where the model (0.160 us) reaches
+      VDD-0.2 V faster than the transistors (0.217 us).
+   3. As 2, and the small-signal unity-gain frequency falls linearly from
+      VDD/2 to 0.2 V from either rail by the ratio of 50 mV step rise times
+      measured at those levels (about 4.5, in line with the 3.9 MHz that
+      ``stab`` gives at VDD-0.1 V against 30 MHz at VDD/2), while the slew
+      limits stay. Scaling the slew as well made the model 32 to 51% slow.
+      With the slew kept, the error is 4.0% at tt, 0.6% at ss_cold and 17%
+      at ff_hot. At ff_hot the transistors overshoot by 2.5 mV after the
+      slew and return to the band at 0.217 us, while the model settles
+      without overshoot at 0.179 us. The bias current at ff_hot overshoots
+      after the start-up kick and enters its 5% band only 0.31 us after en,
+      which the first-order delay does not carry.
+
 Run time
 --------
 

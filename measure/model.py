@@ -24,9 +24,11 @@ VALUE = re.compile(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)
 CHARACTERISATION = {
     "loop": ["loop_a0_db", "loop_ugb_mhz", "loop_pm_deg"],
     "characterize": ["offset_mid_mv", "step_mv", "half_step_mv",
-                     "tau_mid_us", "slew_up_v_per_us", "slew_down_v_per_us", "swing_low_mv", "swing_high_mv"],
+                     "tau_mid_us", "slew_up_v_per_us", "slew_down_v_per_us", "swing_low_mv", "swing_high_mv",
+                     "rise_mid_ns", "rise_top_ns", "rise_bottom_ns"],
     "comparator": ["offset_comparator_mv"],
-    "bias": ["bias_start_us", "vok_rise_v", "vok_fall_v"],
+    "bias": ["vok_rise_v", "vok_fall_v"],
+    "delay": ["wake_delay_us", "leave_v"],
     "aggressor": ["shift_aggressor_uv"],
 }
 
@@ -104,12 +106,25 @@ def second_pole(f_unity, pm_deg):
     return p2, f_unity * math.hypot(1.0, f_unity / p2)
 
 
+def wake_constant(values):
+    """Time constant of the bias delay: the core drives once the delay passes half, and
+    the output then needs leave_v over the slew rate to leave the ground."""
+    slewing = values["leave_v"] / (values["slew_up_v_per_us"] * 1e6)
+    delay = values["wake_delay_us"] * 1e-6 - slewing
+    if delay <= 0:
+        raise RunError(f"a wake delay of {values['wake_delay_us']} us is shorter than the slewing alone")
+    return delay / math.log(2.0)
+
+
 def fit(values):
     """Model parameters, in SI units, from the figures of the block runs."""
     p2, ugb = second_pole(values["loop_ugb_mhz"] * 1e6, values["loop_pm_deg"])
     return {
         "a0_db": values["loop_a0_db"],
         "ugb_hz": ugb,
+        # small-step rise time goes inversely with the unity-gain frequency
+        "ugb_top_hz": ugb * values["rise_mid_ns"] / values["rise_top_ns"],
+        "ugb_bottom_hz": ugb * values["rise_mid_ns"] / values["rise_bottom_ns"],
         "p2_hz": p2,
         "slew_up": values["slew_up_v_per_us"] * 1e6,
         "slew_down": values["slew_down_v_per_us"] * 1e6,
@@ -121,8 +136,7 @@ def fit(values):
         "shift_aggressor": values.get("shift_aggressor_uv", 0.0) * 1e-6,
         "offset_comparator": values["offset_comparator_mv"] * 1e-3,
         "tau_mid": values["tau_mid_us"] * 1e-6,
-        # a first-order delay reaches 95 percent after ln(20) time constants
-        "tau_wake": values["bias_start_us"] * 1e-6 / math.log(20.0),
+        "tau_wake": wake_constant(values),
         "vok_rise": values["vok_rise_v"],
         "vok_fall": values["vok_fall_v"],
     }
@@ -137,7 +151,8 @@ def characterise(runner, aggressor=True):
     for body, expected in CHARACTERISATION.items():
         if body == "aggressor" and not aggressor:
             continue
-        values |= runner.run(body, expected)
+        printed = runner.run(body, expected)
+        values |= {name: printed[name] for name in expected}
     return values
 
 

@@ -21,6 +21,8 @@ module lonvet_amp(vdd, vss, vddl, in, out, sense, en, code0, code1, code2, code3
     // amplifier
     parameter real a0_db = 85 from (0:200);
     parameter real ugb_hz = 25e6 from (0:inf);
+    parameter real ugb_top_hz = 25e6 from (0:inf);
+    parameter real ugb_bottom_hz = 25e6 from (0:inf);
     parameter real p2_hz = 60e6 from (0:inf);
     parameter real slew_up = 20e6 from (0:inf);
     parameter real slew_down = 20e6 from (0:inf);
@@ -43,7 +45,7 @@ module lonvet_amp(vdd, vss, vddl, in, out, sense, en, code0, code1, code2, code3
 
     real vl, on, code, calibrating, opened, divided, strobed, aggressor;
     real a0, wu, wp, vin_p, vin_n, offset, vd, drive, top, bottom, rest;
-    real sensed, good, vsupply;
+    real sensed, good, vsupply, awake, span, upper, lower, gain;
 
     analog begin
         vl = V(vddl, vss);
@@ -68,7 +70,9 @@ module lonvet_amp(vdd, vss, vddl, in, out, sense, en, code0, code1, code2, code3
         I(supply) <+ 1e-9 * ddt(V(supply))
             - `step(vsupply - vok_rise, 2e-3) * (1 - V(supply))
             + `step(vok_fall - vsupply, 2e-3) * V(supply);
-        good = `step(V(supply) - 0.5, 0.02) * `step(V(bias) - 0.5, 0.02);
+        // the core drives once the bias passes half of its final value
+        awake = `step(V(bias) - 0.5, 0.02);
+        good = `step(V(supply) - 0.5, 0.02) * awake;
 
         // mid: divider to VDD/2 while div_en, held on its capacitor otherwise
         I(mid) <+ tau_mid * ddt(V(mid)) - divided * (V(vdd, vss) / 2 - V(mid, vss)) + 1e-9 * V(mid, vss);
@@ -84,19 +88,26 @@ module lonvet_amp(vdd, vss, vddl, in, out, sense, en, code0, code1, code2, code3
         a0 = pow(10, a0_db / 20);
         wu = `M_TWO_PI * ugb_hz;
         wp = `M_TWO_PI * p2_hz;
+        // the loop slows towards either rail, as an output device leaves saturation;
+        // the unity-gain frequency moves linearly from VDD/2 to 0.2 V from the rail
+        span = max(vsupply / 2 - 0.2, 0.1);
+        upper = min(max((V(stage1) - vsupply / 2) / span, 0), 1);
+        lower = min(max((vsupply / 2 - V(stage1)) / span, 0), 1);
+        gain = 1 + (ugb_top_hz / ugb_hz - 1) * upper + (ugb_bottom_hz / ugb_hz - 1) * lower;
+        // small-signal gain follows the output level, the slew limits do not
         if (vd > 0)
-            drive = slew_up / wu * tanh(vd * wu / slew_up);
+            drive = slew_up / wu * tanh(gain * vd * wu / slew_up);
         else
-            drive = slew_down / wu * tanh(vd * wu / slew_down);
+            drive = slew_down / wu * tanh(gain * vd * wu / slew_down);
         top = V(vdd, vss) - swing_high;
         bottom = swing_low;
-        rest = (V(out, vss) - V(stage1)) * (1 - V(bias));
-        I(stage1) <+ ddt(V(stage1)) / wu - V(bias) * drive + (V(stage1) - V(vdd, vss) / 2) / a0
+        rest = (V(out, vss) - V(stage1)) * (1 - awake);
+        I(stage1) <+ ddt(V(stage1)) / wu - awake * drive + gain * (V(stage1) - V(vdd, vss) / 2) / a0
             + 100 * (`ramp(V(stage1) - top, 5e-3) - `ramp(bottom - V(stage1), 5e-3)) - rest;
 
         // second pole, then the output devices, released in power-down
         I(stage2) <+ ddt(V(stage2)) / wp + V(stage2) - V(stage1);
-        I(vss, out) <+ V(bias) * (V(stage2) - V(out, vss)) / r_out;
+        I(vss, out) <+ awake * (V(stage2) - V(out, vss)) / r_out;
 
         // latched comparator: regenerates while strobe is high, holds otherwise
         sensed = V(out, vss) - V(mid, vss) - offset_comparator;

@@ -7,7 +7,8 @@ from measure import model
 FIGURES = {
     "loop_a0_db": 86.0, "loop_ugb_mhz": 30.0, "loop_pm_deg": 72.0, "offset_mid_mv": 0.3, "step_mv": 0.55,
     "half_step_mv": -0.27, "tau_mid_us": 0.29, "slew_up_v_per_us": 23.0, "slew_down_v_per_us": 15.0,
-    "swing_low_mv": 4.0, "swing_high_mv": 17.0, "offset_comparator_mv": -1.2, "bias_start_us": 0.3,
+    "swing_low_mv": 4.0, "swing_high_mv": 17.0, "offset_comparator_mv": -1.2, "wake_delay_us": 0.1, "leave_v": 0.165,
+    "rise_mid_ns": 6.0, "rise_top_ns": 30.0, "rise_bottom_ns": 24.0,
     "vok_rise_v": 2.9, "vok_fall_v": 2.85, "shift_aggressor_uv": -0.6,
 }
 
@@ -40,8 +41,18 @@ def test_fit_keeps_units_and_signs():
     assert parameters["slew_up"] == pytest.approx(23e6)
     assert parameters["slew_down"] == pytest.approx(15e6)
     assert parameters["tau_mid"] == pytest.approx(0.29e-6)
-    assert parameters["tau_wake"] == pytest.approx(0.3e-6 / math.log(20))
+    assert parameters["tau_wake"] == pytest.approx((0.1e-6 - 0.165 / 23e6) / math.log(2))
+    assert parameters["ugb_top_hz"] == pytest.approx(parameters["ugb_hz"] / 5)
+    assert parameters["ugb_bottom_hz"] == pytest.approx(parameters["ugb_hz"] / 4)
     assert parameters["shift_aggressor"] == pytest.approx(-0.6e-6)
+
+
+def test_wake_constant_takes_the_slewing_off_the_delay():
+    figures = {"wake_delay_us": 0.2, "leave_v": 0.33, "slew_up_v_per_us": 33.0}
+    assert model.wake_constant(figures) == pytest.approx(0.19e-6 / math.log(2))
+    figures["wake_delay_us"] = 0.005
+    with pytest.raises(model.RunError):
+        model.wake_constant(figures)
 
 
 def test_fit_needs_every_figure():

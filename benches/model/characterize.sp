@@ -6,9 +6,13 @@ vl vddl 0 {vddl}
 vagnd agnd 0 0
 xsub agnd sub bench_substrate
 
-* VDD/2 until 9 us, steps between 0.5 V and VDD-0.5 V, then either rail
+* VDD/2 until 9 us, steps between 0.5 V and VDD-0.5 V, then either rail, then
+* 50 mV steps at VDD/2, near the top and near the bottom
 vsig sig 0 pwl(0 {vdd/2} 9u {vdd/2} 9.001u 0.5 11u 0.5 11.001u {vdd-0.5}
-+ 13u {vdd-0.5} 13.001u 0.5 15u 0.5 15.001u 0 17u 0 17.001u {vdd})
++ 13u {vdd-0.5} 13.001u 0.5 15u 0.5 15.001u 0 17u 0 17.001u {vdd}
++ 19u {vdd} 19.001u {vdd/2-0.025} 20u {vdd/2-0.025} 20.001u {vdd/2+0.025}
++ 21u {vdd/2+0.025} 21.001u {vdd-0.25} 22u {vdd-0.25} 22.001u {vdd-0.2}
++ 23u {vdd-0.2} 23.001u 0.25 24u 0.25 24.001u 0.2)
 rsig sig in 1k
 xdut vdd 0 sub vddl in out out en code0 code1 code2 code3 code4 code5
 + sel_cal fb_open div_en strobe dec vok lonvet_analog
@@ -35,7 +39,7 @@ vstb strobe 0 0
 save v(in) v(out) v(xdut.mid)
 optran 0 0 0 2n 8u 3u
 
-tran 10n 19u
+tran 10n 25u
 let error = v(out) - v(in)
 let error_mid = v(out) - v(xdut.mid)
 meas tran offset_32 avg error from=1.5u to=2u
@@ -78,5 +82,22 @@ let swing_low_mv = out_low * 1e3
 let swing_high_mv = (supply - out_high) * 1e3
 echo "swing_low_mv = $&swing_low_mv"
 echo "swing_high_mv = $&swing_high_mv"
+* small-step rise times, whose ratio scales the unity-gain frequency near the rails
+let mid_10 = supply/2 - 0.02
+let mid_90 = supply/2 + 0.02
+let top_10 = supply - 0.245
+let top_90 = supply - 0.205
+meas tran t_mid_10 when v(out)=mid_10 rise=1 td=20u
+meas tran t_mid_90 when v(out)=mid_90 rise=1 td=20u
+meas tran t_top_10 when v(out)=top_10 rise=1 td=22u
+meas tran t_top_90 when v(out)=top_90 rise=1 td=22u
+meas tran t_bottom_90 when v(out)=0.245 fall=1 td=24u
+meas tran t_bottom_10 when v(out)=0.205 fall=1 td=24u
+let rise_mid_ns = (t_mid_90 - t_mid_10) * 1e9
+let rise_top_ns = (t_top_90 - t_top_10) * 1e9
+let rise_bottom_ns = (t_bottom_10 - t_bottom_90) * 1e9
+echo "rise_mid_ns = $&rise_mid_ns"
+echo "rise_top_ns = $&rise_top_ns"
+echo "rise_bottom_ns = $&rise_bottom_ns"
 shell sh @root@/benches/lib/cpu_time.sh
 .endc

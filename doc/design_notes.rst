@@ -326,3 +326,89 @@ CPU time of one whole run
    The logic benches in Icarus, pytest, the layout and its DRC, LVS and
    extraction are not in the table. ``reset`` printed no ``cpu_s`` in that
    run and prints it since.
+
+Offset drift
+------------
+
+Operating points of the drift bench
+   The ``drift`` bench first found every operating point by its own
+   ``optran`` transient, as ``track`` does. With 5 ns steps that transient
+   stopped with the time step too small at three of five seeds, and with
+   2 ns steps each operating point took about 30 CPU-seconds, where a seed
+   needs seven to nine of them. Only the first operating point (code 32 at
+   27 C) now comes from the transient with 2 ns steps. Its node voltages,
+   written by ``wrnodev``, are read back as ``.nodeset`` by every later
+   deck, which then converges directly in under 2 CPU-seconds. With the code
+   path seeded at the levels of code 32, the operating point at code 31
+   needed gmin stepping and the one at code 30 failed, so the code lines
+   and level shifters are seeded with the levels of each deck's own code.
+   At seeds 1 and 3, where the bench with a transient per operating point
+   had run through, the offsets of the two agree to 8 pV at every code and
+   temperature. A transient with 2 ns steps also stopped once at 85 C
+   (code 31, nominal devices), and the first operating point is taken at
+   27 C to avoid it.
+
+Post-trim drift
+   ``signoff sim signoff/lonvet.toml drift --corner tt`` at commit 396a93b
+   ran seeds 1 to 5, and the same with ``--samples 0`` ran nominal devices.
+   Both simulate the core as extracted from the layout with its
+   capacitances and the schematics of the other blocks. The stretch row
+   drift was met at every seed, with at most 1.02 uV/C at seed 5 and
+   0.04 uV/C on nominal devices. A seed took 35 to 47 CPU-seconds, of which
+   27 to 38 went to the first operating point, and the nominal run 37. The
+   drift in the table is the offset at 85 C less the offset at 0 C, over
+   85 C, with its sign.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Code
+        - Offset at 27 C (mV)
+        - Drift at the code (uV/C)
+        - Drift at code 32 (uV/C)
+      * - nominal
+        - 31
+        - -0.271
+        - +0.04
+        - +0.10
+      * - seed 1
+        - 30
+        - +0.179
+        - +0.34
+        - +0.51
+      * - seed 2
+        - 29
+        - +0.049
+        - -0.21
+        - +0.08
+      * - seed 3
+        - 31
+        - -0.089
+        - -0.81
+        - -0.53
+      * - seed 4
+        - 32
+        - +0.108
+        - +0.45
+        - +0.45
+      * - seed 5
+        - 29
+        - +0.030
+        - +1.02
+        - +1.39
+
+   The trim moved the drift by at most 0.37 uV/C from its value at code 32,
+   so at these seeds the core and the blocks around it at mid-scale set the
+   figure, not the trim DAC. The DAC's share grows with the distance from
+   mid-scale, because the offset step of one code grows with temperature.
+   The bench's deck was also run outside signoff at codes 0, 16, 48 and 63
+   at 0, 27 and 85 C, with the header and netlist of the nominal run and of
+   seed 5. The swing from code 0 to code 63 rose by 123 ppm/C on
+   nominal devices and by 211 ppm/C at seed 5, which adds about 0.07 and
+   0.12 uV/C of drift per code away from mid-scale. At seed 5 code 63 gave
+   5.0 uV/C and code 0 gave -2.5 uV/C. Only a die trimmed near the end of
+   the range, with a core drift of the same sign as seed 5's, would reach
+   the limit, and the five seeds needed at most 3 codes from mid-scale.
+   How that temperature coefficient divides between the DAC current and the
+   core's gain from trim current to offset was not measured.

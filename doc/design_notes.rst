@@ -272,7 +272,10 @@ Wake against the transistors
       slew and return to the band at 0.217 us, while the model settles
       without overshoot at 0.179 us. The bias current at ff_hot overshoots
       after the start-up kick and enters its 5% band only 0.31 us after en,
-      which the first-order delay does not carry.
+      which the first-order delay does not carry. With the bias settled, a
+      follower step from 0.5 V to VDD-0.5 V overshoots by only 0.27 mV at
+      ff_hot (the model's transient deck rerun at ff_hot with its record
+      kept), so the 2.5 mV belongs to the wake and not to the slew recovery.
 
 Run time
 --------

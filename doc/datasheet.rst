@@ -85,12 +85,12 @@ once en and vok are high.
 Characteristics
 ---------------
 
-The rows of the specification and their results are in the README, with the
-run that made each figure. The figures below describe the circuit further.
-Those of ``cal``, ``startup``, ``iq`` and ``stab`` come from the same whole
-run on a clean clone of commit 45c19d3, with the core extracted from its
-layout. The block figures come from ``make characteristics`` at the same
-commit, on the schematic of the bias and the DAC.
+The figures below describe the circuit beyond the rows. Those of ``cal``,
+``startup``, ``iq``, ``stab`` and ``dcshift`` come from the whole run on a
+clean clone of commit e15df0c, with the core extracted from its layout
+(the same figures as the run at commit 45c19d3, whose circuits are the
+same). The block figures come from ``make characteristics`` at commit
+45c19d3, on the schematic of the bias and the DAC.
 
 .. list-table::
    :header-rows: 1
@@ -152,27 +152,412 @@ At ff_hot one of the nine runs of ``trim_dac_unit`` (three temperatures by
 three supplies) stops before the enable, so only the 27 C figure at 3.3 V is
 given there.
 
+Specification rows
+------------------
+
+Every row of the specification, with its limit and the worst result of the
+whole ``.ci/run`` on a clean clone of commit e15df0c. The view says whether
+the figure rests on the extracted core (with the schematics of the other
+blocks), on a schematic alone, on the Verilog-A model or on the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 13 18 17 14 22
+
+   * - Row
+     - Limit
+     - Worst result
+     - Where
+     - View
+     - Run
+   * - wake_settling
+     - 3 us max
+     - 0.311 us
+     - tt
+     - extracted core
+     - ``wake``, nominal devices
+   * - offset
+     - 1 mV max
+     - 0.288 mV
+     - ss_cold, seed 3
+     - extracted core
+     - ``cal``, 5 seeds at each corner
+   * - cal_time
+     - 30 us max
+     - 27.85 us
+     - ss_cold, seed 3
+     - extracted core
+     - ``cal``, 5 seeds at each corner
+   * - dc_shift
+     - 2 mV max
+     - 0.0006 mV
+     - ss_cold
+     - extracted core
+     - ``dcshift``
+   * - pm_low
+     - 55 deg min
+     - 84.3 deg
+     - ff_hot
+     - extracted core
+     - ``stab``
+   * - pm_mid
+     - 55 deg min
+     - 72.5 deg
+     - ff_hot
+     - extracted core
+     - ``stab``
+   * - pm_high
+     - 55 deg min
+     - 90.1 deg
+     - ss_cold
+     - extracted core
+     - ``stab``
+   * - tracking
+     - 2 mV max
+     - 0.302 mV
+     - ss_cold
+     - extracted core
+     - ``track``, nominal devices
+   * - iq
+     - 0.9 mA max
+     - 0.476 mA
+     - tt
+     - extracted core
+     - ``iq``
+   * - ipd
+     - 1 uA max
+     - 0.0071 uA
+     - ff_hot
+     - extracted core
+     - ``ipd``, load connected
+   * - function_typical
+     - 3 mV max
+     - 0.561 mV
+     - tt
+     - extracted core
+     - ``cal``, nominal devices
+   * - function
+     - 3 mV max
+     - 0.561 mV
+     - tt
+     - extracted core
+     - ``cal``, nominal devices
+   * - startup
+     - 1 us max
+     - 0.303 us
+     - ss_cold
+     - extracted core
+     - ``startup``
+   * - model_wake
+     - 15 % max
+     - 17.2 % (not met)
+     - ff_hot (4.1 % at tt, 0.6 % at ss_cold)
+     - model against extracted core
+     - ``model``
+   * - sar_bench
+     - 0 max
+     - 0 failures of 101 checks
+     - tt
+     - model and the RTL
+     - ``sar``, parameters from its own block runs
+   * - sar_reset
+     - 0 max
+     - 0
+     - no corner
+     - RTL and routed netlist
+     - ``reset``, Icarus
+   * - flow_violations
+     - 0 max
+     - 0
+     - no corner
+     - routed logic
+     - ``flow``, OpenROAD
+   * - flow_setup
+     - 0 ns min
+     - 8.213 ns
+     - slow
+     - routed logic
+     - ``flow``, 5% derate
+   * - flow_hold
+     - 0 ns min
+     - 0.127 ns
+     - fast
+     - routed logic
+     - ``flow``, 5% derate
+   * - vramp
+     - 1 mV max
+     - 0.271 mV
+     - tt
+     - extracted core
+     - ``vramp``, nominal devices
+   * - vok_level
+     - 2.8 to 3.0 V
+     - 2.801 to 2.979 V
+     - ff_hot seed 4 (lowest), ss_cold seed 2 (highest)
+     - schematic
+     - ``vokramp``, bias alone, 5 seeds at each corner
+   * - supply_up
+     - 1 mV max
+     - 0.250 mV
+     - tt, seed 3
+     - extracted core
+     - ``cal``, 5 seeds
+   * - supply_down
+     - 1 mV max
+     - 0.262 mV
+     - tt, seed 3
+     - extracted core
+     - ``cal``, 5 seeds
+   * - startup_bias
+     - 5 uA min
+     - 8.16 uA
+     - ss_cold
+     - extracted core
+     - ``startup``
+   * - startup_vok
+     - 1 min
+     - 1
+     - every corner
+     - extracted core
+     - ``startup``
+   * - offset_pretrim
+     - reported
+     - 0.065 to 1.52 mV
+     - all
+     - extracted core
+     - ``cal``, 5 seeds at each corner
+   * - ugb (stretch)
+     - 20 MHz min
+     - 23.7 MHz
+     - ss_cold
+     - extracted core
+     - ``stab``
+   * - drift (stretch)
+     - 5 uV/C max
+     - 1.02 uV/C
+     - tt, seed 5
+     - extracted core
+     - ``drift``, 5 seeds
+
+Model
+-----
+
+``model/lonvet_amp.va`` is a continuous-time Verilog-A model of the whole
+analog part, compiled by OpenVAF. It has the pins of ``lonvet_analog``
+without sub, and two pins for testbenches: agg switches on the aggressor's
+DC shift, and the voltage on vos adds to the input offset. Its states are
+the bias, the first stage, the second pole, mid, the comparator latch and
+the supply monitor.
+
+* The bias follows en through a first-order delay with the time constant
+  tau_wake, and the core drives once the bias passes half of its final
+  value. vok is high when the bias is past half and the supply monitor has
+  seen VDD above vok_rise, and not since below vok_fall.
+* inp is in, or mid while sel_cal is high. inn is sense, or mid while
+  fb_open is high. mid moves to VDD/2 with the time constant tau_mid while
+  div_en is high, and holds otherwise.
+* The input offset is offset_mid + step (code - 32), plus half_step while
+  sel_cal is high, plus the aggressor's shift while agg is high.
+* The first stage integrates its input at the unity-gain frequency ugb_hz,
+  limited by tanh to the slew rates slew_up and slew_down, and leaks towards
+  VDD/2 for a DC gain of a0_db. Its small-signal gain, not its slew, falls
+  linearly from VDD/2 to ugb_top_hz and ugb_bottom_hz at 0.2 V from either
+  rail. A soft clamp holds it within swing_low and VDD - swing_high.
+* The second stage is a pole at p2_hz, and the output drives the pin through
+  20 ohm while the core is awake. In power-down the pin is released.
+* The latch regenerates towards the sign of out - mid - offset_comparator
+  while strobe is high and holds its decision otherwise.
+
+The ``model`` bench takes every parameter from transistor runs at its own
+corner (``benches/model``): the loop gain at VDD/2 by the Tian method gives
+a0_db, the crossover and the phase margin, from which p2_hz and ugb_hz
+follow for a two-pole loop. One transient with the code stepped through 32,
+0 and 63 gives offset_mid and step, and the half-step cell, mid's time
+constant, the slew rates, the swing and the 50 mV step rise times at VDD/2
+and 0.2 V from either rail follow in the same run. The comparator's offset,
+vok's levels, the delay from en until out leaves the ground and the
+aggressor's DC shift each have their own run. The model's wake and the
+transistors' are then run on the same deck (code 32 by fixed levels, no
+aggressor, in at VDD-0.2 V) and settling is judged as in ``wake``.
+
+.. list-table:: Model parameters from the ``model`` bench, whole run at e15df0c
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - loop gain at 100 Hz (a0_db)
+     - 104.9 dB
+     - 103.4 dB
+     - 105.7 dB
+   * - loop crossover, phase margin
+     - 30.3 MHz, 78.4 deg
+     - 23.7 MHz, 82.0 deg
+     - 37.7 MHz, 72.5 deg
+   * - second pole (p2_hz)
+     - 146.9 MHz
+     - 169.1 MHz
+     - 119.9 MHz
+   * - 50 mV rise at VDD/2, 0.2 V from the top, from the bottom
+     - 6.95, 30.2, 31.9 ns
+     - 9.54, 36.7, 39.4 ns
+     - 5.44, 26.4, 25.4 ns
+   * - slew up, down
+     - 23.4, 15.2 V/us
+     - 16.6, 10.6 V/us
+     - 36.0, 24.1 V/us
+   * - swing from ground, from VDD
+     - 3.7, 16.9 mV
+     - 3.4, 19.3 mV
+     - 4.0, 16.5 mV
+   * - offset at code 32 (offset_mid)
+     - 0.286 mV
+     - 0.295 mV
+     - 0.283 mV
+   * - trim step, half-step cell
+     - 0.566, -0.285 mV
+     - 0.585, -0.331 mV
+     - 0.552, -0.276 mV
+   * - comparator offset
+     - 0.098 mV
+     - 0.099 mV
+     - 0.098 mV
+   * - aggressor's DC shift
+     - -0.02 uV
+     - 0.40 uV
+     - -0.06 uV
+   * - mid's time constant
+     - 0.288 us
+     - 0.419 us
+     - 0.171 us
+   * - delay to leave the ground, tau_wake
+     - 0.080, 0.105 us
+     - 0.185, 0.253 us
+     - 0.032, 0.038 us
+   * - vok rise, fall
+     - 2.892, 2.843 V
+     - 2.907, 2.855 V
+     - 2.876, 2.830 V
+   * - wake settling, transistors and model
+     - 0.282, 0.293 us
+     - 0.456, 0.453 us
+     - 0.217, 0.179 us
+   * - wake_error_pct
+     - 4.1
+     - 0.6
+     - 17.2 (row not met)
+
+The model's wake misses the 15% row at ff_hot. There the transistors
+overshoot by 2.5 mV after the slew while the bias current settles from its
+start-up kick, and the first-order delay carries no such overshoot. The
+attempts are in the design notes.
+
+Calibration bench around the model
+----------------------------------
+
+The ``sar`` bench takes the model's parameters from its own block runs at
+tt (all but the aggressor's run, since no case switches the aggressor on),
+then runs the calibration logic from its RTL through d_cosim and Verilator
+around the compiled model, joined through the same pin buffers and bridges
+as the whole-circuit benches. The offset is moved by the vos pin. Each check
+writes what it expects and what it got into ``sar.log``. A check that fails
+stays in and is listed in ``tests/cases/sar_misses.txt`` (empty).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Case
+     - Expectation
+   * - cycles
+     - 50 power-down and enable cycles with the code kept: sel_cal never
+       rises again, the code and ready hold, out is released in each
+       power-down and follows within 1 mV at the end of each wake
+   * - moves
+     - recalibrations on cal edges after offset moves of +1, -1, -8 and
+       +8 mV: one calibration per edge, the code within one of the ideal
+       code and its change within one of the ideal change, residual at most
+       1 mV
+   * - aborts
+     - 50 ns en-low pulses inside an integration after reset and in a
+       recalibration, and a supply dip to 2.7 V that drops vok: the
+       calibration is abandoned, the last final code (or 32) is restored,
+       ready is low, the calibration runs again and ends on the right code
+   * - ramps
+     - supply ramps of 10 and 100 us with en high: the calibration starts
+       only after vok rises and ends on the right code
+   * - range
+     - offsets of -16, -14, -7, 7, 14 and 16 mV, and 3 mV past either end
+       of the range: residual at most 1 mV inside the range, code 0 or 63
+       past it
+   * - fine
+     - twelve offsets across one trim step: codes in order, exactly one step
+       apart, residual at most half a step plus 0.1 mV
+
+In the whole run at e15df0c the bench made 101 checks with no failure, in
+374 CPU-seconds. The planted faults ``dac_unit_length`` (7 failed checks)
+and ``sar_decision_sign`` (73) were caught by it.
+
+Calibration logic
+-----------------
+
+``flow/run.sh`` takes ``rtl/lonvet_sar.sv`` through the kit's stock
+OpenROAD flow with a 10 MHz clock, a 5% derate and the slow and fast
+corners. In the whole run at e15df0c the routed block has 332 cells
+(5000 um2 of cells in a 13118 um2 core), no routing, antenna or electrical
+violation, a worst setup slack of 8.21 ns (slow) and a worst hold slack of
+0.127 ns (fast). The reset test finds no unknown output after reset on the
+RTL or on the routed netlist with the kit's cell models.
+
+Noise
+-----
+
+No noise figure is given. ngspice has no periodic noise analysis for the
+clocked calibration, and no ``.noise`` estimate has been run.
+
 Plots
 -----
 
-The two plots of the runs are drawn by ``doc/plot_runs.py`` from the records
-that the ``cal`` and ``wake`` benches wrote at tt with nominal devices in the
-whole run at commit 45c19d3 (``build/signoff/lonvet/spec/cal/tt/cal_out.txt``
-and ``build/signoff/lonvet/spec/wake/tt/wake_out.txt``). They show the
-extracted core.
+The plots are drawn by ``doc/plot_runs.py`` from the records of the whole
+run at commit e15df0c (``build/signoff/lonvet/spec`` of that run). They show
+the extracted core and the schematics of the other blocks.
 
 .. image:: cal_tt.png
 
-The calibration from reset. The core follows mid, integrates open loop for
-3 us for each of the six bits, and ready rises at 28.36 us. After ready the
-input steps to 0.5 V and to VDD-0.5 V, then back to VDD/2 while the supply
-moves to 3.6 V and to 3.0 V with the code kept.
+The calibration from reset at tt with nominal devices. The core follows mid,
+integrates open loop for 3 us for each of the six bits, and ready rises at
+28.36 us. After ready the input steps to 0.5 V and to VDD-0.5 V, then back
+to VDD/2 while the supply moves to 3.6 V and to 3.0 V with the code kept.
 
 .. image:: wake_tt.png
 
-The wake from a 2 us power-down with the trim code retained, the input at
-VDD-0.2 V and the aggressor switching from 31.4 us. The grey lines are the
-1 mV band around the average of the last 0.2 us.
+The wake at tt from a 2 us power-down with the trim code retained, the
+input at VDD-0.2 V and the aggressor switching from 31.4 us. The grey lines
+are the 1 mV band around the average of the last 0.2 us.
+
+.. image:: loop_gain.png
+
+The follower's loop gain and phase (``stab``) with the output at 0.1 V,
+VDD/2 and VDD-0.1 V at the three corners. Near either rail one output device
+leaves saturation, so the gain and the crossover fall.
+
+.. image:: tracking.png
+
+The tracking error (``track``) from 0.2 V to VDD-0.2 V less the error at
+VDD/2, at the three corners with nominal devices. It rises to about 0.25 mV
+where one input pair turns off.
+
+.. image:: offset_trim.png
+
+The offset at VDD/2 before calibration (read at the end of the first follow
+phase, with code 32) and after it, for the five seeds of ``cal`` at each
+corner.
+
+.. image:: model_wake_tt.png
+
+The wake of the model and of the transistors on the ``model`` bench's deck
+at tt, with code 32 and no aggressor.
 
 Layout
 ------

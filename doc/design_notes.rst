@@ -326,9 +326,10 @@ Loop-gain operating point with 10 ns steps
 
 CPU time of one whole run
    The table is from the ``cpu_s`` that every bench printed in one
-   ``.ci/run`` on a clean clone of commit 45c19d3, on 8 cores. The whole
-   ``.ci/run`` took 1505 s, and ``signoff run signoff/lonvet.toml`` judged
-   every row of the extracted core there.
+   ``.ci/run`` on a clean clone of commit e15df0c, on 8 cores. The whole
+   ``.ci/run`` took 1891 s (31.5 minutes), of which ``signoff run
+   signoff/lonvet.toml`` spent 1372 s on its rows and 366 s on the planted
+   faults. The user CPU time of the whole ``.ci/run`` was 189 minutes.
 
    .. list-table::
       :header-rows: 1
@@ -339,62 +340,94 @@ CPU time of one whole run
         - Total CPU-seconds
       * - ``wake``
         - 3
-        - 1122 to 1272
-        - 3537
+        - 1074 to 1145
+        - 3360
       * - ``cal``
         - 18
-        - 124 to 161
-        - 2499
+        - 124 to 147
+        - 2425
+      * - ``model``
+        - 3
+        - 392 to 465
+        - 1255
       * - ``dcshift``
         - 3
-        - 411 to 431
-        - 1265
+        - 355 to 401
+        - 1126
       * - ``stab``
         - 3
-        - 182 to 289
-        - 681
-      * - ``startup`` with the planted fault
-        - 3
-        - 131 to 137
-        - 404
+        - 162 to 235
+        - 573
+      * - ``sar``
+        - 1
+        - 374
+        - 374
+      * - ``sar`` with the planted fault ``sar_decision_sign``
+        - 1
+        - 353
+        - 353
+      * - ``sar`` with the planted fault ``dac_unit_length``
+        - 1
+        - 345
+        - 345
       * - ``startup``
         - 3
-        - 120 to 126
-        - 366
+        - 114 to 124
+        - 353
+      * - ``startup`` with the planted fault ``startup_sense_hold``
+        - 3
+        - 84 to 90
+        - 264
       * - ``vokramp``
         - 15
-        - 15 to 22
-        - 247
+        - 13 to 14
+        - 204
+      * - ``drift``
+        - 5
+        - 31 to 42
+        - 186
       * - ``track``
         - 3
-        - 40 to 51
-        - 135
+        - 36 to 52
+        - 129
+      * - ``flow``
+        - 1
+        - 129
+        - 129
       * - ``vramp``
         - 1
-        - 131
-        - 131
+        - 114
+        - 114
       * - ``pm`` of ``signoff/core.toml``
         - 3
-        - 21
+        - 20 to 22
         - 63
       * - ``iq``
         - 1
-        - 24
-        - 24
+        - 29
+        - 29
       * - ``ipd``
         - 1
-        - 16
-        - 16
+        - 14
+        - 14
       * - all
-        - 57
+        - 69
         -
-        - 9368 (156 CPU-minutes)
+        - 11296 (188 CPU-minutes)
 
    The logic benches in Icarus, pytest, the layout and its DRC, LVS and
-   extraction are not in the table. ``reset`` printed no ``cpu_s`` in that
-   run and prints it since. The OpenROAD flow of the logic came later and took
-   106 to 116 CPU-seconds in each of seven runs of ``make flow`` outside a
-   whole run, with two threads.
+   extraction are not in the table, and neither are the block runs of
+   ``sar`` and ``model``, which are inside their benches' figures. The
+   ``reset`` bench printed 0.03 CPU-seconds.
+
+Calibration bench in the faults stage
+   The planted faults run after the rows, three at a time, and the two
+   that rerun ``sar`` took 366 s of wall time at the end of the run at
+   commit e15df0c, which ran its block runs and its six model decks one
+   after another. ``sar`` now runs three decks side by side, one ngspice
+   thread each, which took it from about 6 minutes to 2.3 minutes of wall
+   time at tt (``signoff sim signoff/lonvet.toml sar``, 347 CPU-seconds,
+   101 checks and no failure).
 
 Offset drift
 ------------

@@ -31,7 +31,8 @@ the fix and the test or run that covers it. A row whose cover is marked
      - Every calibration starts at 100000 and clears the lower bits. The last
        final code is held in its own register and restored only on an abort.
      - RTL bench cases ``from 011111 towards 24`` and ``towards 40``, and the
-       offset moves of 1 and 8 mV both ways
+       ``sar`` bench's recalibrations after offset moves of 1 and 8 mV both
+       ways (row ``sar_bench``)
    * - 3
      - The aggressor rings after every edge, so a wake run with 9 us of
        aggressor costs 12 to 34 CPU-minutes and CI overruns.
@@ -47,15 +48,18 @@ the fix and the test or run that covers it. A row whose cover is marked
      - medium
      - en low sets a flag without a clock, which abandons the calibration and
        reruns it at the next enable.
-     - RTL bench case ``en pulse`` (50 ns)
+     - RTL bench case ``en pulse`` (50 ns), and the ``sar`` bench's 50 ns
+       en pulses inside an integration, after reset and in a recalibration
+       (row ``sar_bench``)
    * - 5
      - A DAC unit mirrored from the constant-gm bias gives a step of 0.40 to
        0.72 mV over corners and a retained code that drifts with temperature.
      - medium
      - The unit current is a V/R cell on the bias resistor's type, so the step
        is a resistor ratio. See also row S1 for its voltage.
-     - ``cal`` prints ``step_mv`` and ``range_mv`` at each corner; the drift
-       row is *open*
+     - ``cal`` prints ``step_mv`` and ``range_mv`` at each corner; row
+       ``drift`` (stretch) at five seeds; the planted fault
+       ``dac_unit_length`` caught by row ``sar_bench``
    * - 6
      - mid starts near 0 V at the first enable and still moves during the MSB
        integration, which the comparator sees as about 1.1 mV.
@@ -132,7 +136,8 @@ findings of the review.
        high, so every trial sits half a step below the follower code and the
        final residual is centred within plus or minus half a step.
      - RTL bench residual checks (comparator model with the half step); the
-       fine offset sweep across one step in the model bench is *open*
+       ``sar`` bench's fine sweep of twelve offsets across one step, with the
+       half step taken from the transistor DAC (row ``sar_bench``)
    * - S4
      - Subtracting the load current from the power-down figure hides the
        output PMOS leakage, which flows through the 20 kohm load.
@@ -261,3 +266,20 @@ faults that show a check can fail.
      - none, the fault is a patch applied to a copy
      - the ``faults`` check of ``signoff/lonvet.toml``, caught by the row
        ``startup`` (4 us at every corner in a patched copy)
+   * - F3
+     - Planted circuit fault ``dac_unit_length``: the trim DAC's unit resistor
+       at twice its length, which halves the step to 0.29 mV and the range
+       to about plus or minus 9 mV.
+     - test
+     - none, the fault is a patch applied to a copy
+     - the ``faults`` check of ``signoff/lonvet.toml``, caught by the row
+       ``sar_bench``, whose model takes the halved step from the DAC (7
+       failed checks at ``-14``, ``+14`` and ``+16`` mV and the range ends
+       in a patched copy at tt)
+   * - F4
+     - Planted logic fault ``sar_decision_sign``: the trial bit is kept on
+       the wrong sign of the decision.
+     - test
+     - none, the fault is a patch applied to a copy
+     - the ``faults`` check of ``signoff/lonvet.toml``, caught by the row
+       ``sar_bench`` (73 failed checks on hand-set model parameters)

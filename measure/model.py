@@ -6,7 +6,7 @@ import os
 import re
 import subprocess
 import sys
-import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure import settling
@@ -16,8 +16,8 @@ BODIES = ROOT / "benches" / "model"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # lines of an ngspice log that void a run
-ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                    r"no such command|unable to open input file|^\s*undefined parameter|failed!")
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|interrupted due to error|"
+                    r"no such command|unable to open|^\s*undefined parameter|failed!|cannot open")
 VALUE = re.compile(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 # block runs that set the parameters, and the figures that each must print
@@ -60,13 +60,19 @@ class Runner:
 
     def __init__(self, folder, header, netlist, osdi=None):
         self.folder, self.header, self.netlist, self.osdi = Path(folder), Path(header), Path(netlist), osdi
-        self.cpu_s = 0.0
+        self.started = os.times()
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise RunError(f"missing {path}")
         self.stdcells = Path(os.environ.get("PDK_ROOT", "/nonexistent"), STDCELLS)
         if not self.stdcells.is_file():
             raise RunError(f"missing {self.stdcells}")
+
+    @property
+    def cpu_s(self):
+        """CPU time of every ngspice run since the runner was made, parallel runs included."""
+        now = os.times()
+        return (now.children_user - self.started.children_user) + (now.children_system - self.started.children_system)
 
     def deck(self, body, extra=()):
         text = (BODIES / f"{body}.sp").read_text().replace("@root@", str(ROOT)).replace("@osdi@", str(self.osdi))
@@ -78,22 +84,23 @@ class Runner:
         return path
 
     def run(self, body, expected, extra=(), minutes=20):
-        deck = self.deck(body, extra)
-        log = self.folder / f"{body}.log"
-        start = clock.process_time(), os.times()
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise RunError(f"{body}: ngspice ran past {minutes} minutes") from None
-        times = os.times()
-        self.cpu_s += (times.children_user - start[1].children_user) + (times.children_system - start[1].children_system)
-        text = done.stdout + done.stderr
-        log.write_text(text)
-        if done.returncode != 0:
-            raise RunError(f"{body}: ngspice exited with {done.returncode}, see {log}")
-        check_log(text, body)
-        return parse_values(text, expected)
+        return parse_values(ngspice(self.deck(body, extra), minutes), expected)
+
+
+def ngspice(deck, minutes):
+    """Output of one batch run of the deck in its own folder, kept beside it as a log; any error raises."""
+    log = deck.with_suffix(".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{deck.stem}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise RunError(f"{deck.stem}: ngspice exited with {done.returncode}, see {log}")
+    check_log(text, f"{deck.stem} ({log})")
+    return text
 
 
 def second_pole(f_unity, pm_deg):
@@ -146,13 +153,14 @@ def model_card(parameters, name="lonvet"):
     return f".model {name} lonvet_amp " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()) + "\n"
 
 
-def characterise(runner, aggressor=True):
+def characterise(runner, aggressor=True, workers=1):
+    """Figures of the block runs; with workers above 1 the runs go side by side, one ngspice thread each."""
+    bodies = [body for body in CHARACTERISATION if aggressor or body != "aggressor"]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        printed = list(pool.map(lambda body: runner.run(body, CHARACTERISATION[body]), bodies))
     values = {}
-    for body, expected in CHARACTERISATION.items():
-        if body == "aggressor" and not aggressor:
-            continue
-        printed = runner.run(body, expected)
-        values |= {name: printed[name] for name in expected}
+    for body, figures in zip(bodies, printed):
+        values |= {name: figures[name] for name in CHARACTERISATION[body]}
     return values
 
 

@@ -4,8 +4,8 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,6 +19,8 @@ BODY = ROOT / "benches" / "sar" / "sequence.sp"
 MISSES = ROOT / "tests" / "cases" / "sar_misses.txt"
 COSIM = ROOT / "build" / "cosim" / "lonvet_sar_cosim.so"
 OSDI = ROOT / "build" / "model" / "lonvet_amp.osdi"
+# decks side by side, one ngspice thread each, to shorten the bench's wall time
+WORKERS = 3
 
 SIGNALS = ["vddl", "vdd", "in", "out", "vos", "en", "vok", "ready", "sel_cal", "fb_open",
            "code0", "code1", "code2", "code3", "code4", "code5"]
@@ -37,9 +39,6 @@ SEGMENT = 30e-6
 FIRST = 32e-6
 SETTLE = 1e-6
 READ = 1e-6
-
-ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|interrupted due to error|"
-                    r"no such command|unable to open|^\s*undefined parameter|failed!|cannot open")
 
 
 class BenchError(RuntimeError):
@@ -546,13 +545,12 @@ CASES = {"cycles": case_cycles, "moves": case_moves, "aborts": case_aborts, "ram
 
 
 class Simulator:
-    """Writes the decks of the cases into the run folder and runs them in ngspice, one at a time."""
+    """Writes the decks of the cases into the run folder and runs each in ngspice."""
 
     def __init__(self, folder, header, card, osdi=OSDI, cosim=COSIM, minutes=10):
         self.folder, self.header, self.card = Path(folder), Path(header), Path(card)
         self.osdi, self.cosim, self.minutes = Path(osdi), Path(cosim), minutes
         self.stdcells = Path(os.environ.get("PDK_ROOT", "/nonexistent"), model.STDCELLS)
-        self.cpu_s = 0.0
         for path in (self.header, self.card, self.osdi, self.cosim, self.stdcells):
             if not path.is_file():
                 raise BenchError(f"missing {path}")
@@ -573,25 +571,13 @@ class Simulator:
         return path
 
     def run(self, sequence):
-        deck = self.deck(sequence)
-        log = deck.with_suffix(".log")
-        before = os.times()
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                                  timeout=self.minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{sequence.name}: ngspice ran past {self.minutes} minutes") from None
-        finally:
-            after = os.times()
-            self.cpu_s += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        text = done.stdout + done.stderr
-        log.write_text(text)
-        if done.returncode != 0:
-            raise BenchError(f"{sequence.name}: ngspice exited with {done.returncode}, see {log}")
-        if found := ERRORS.search(text):
-            line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
-            raise BenchError(f"{sequence.name}: ngspice reported '{line.strip()}', see {log}")
+        model.ngspice(self.deck(sequence), self.minutes)
         return Record(self.folder / f"{sequence.name}.txt")
+
+
+def ngspice_cpu(started):
+    now = os.times()
+    return (now.children_user - started.children_user) + (now.children_system - started.children_system)
 
 
 def environment(name):
@@ -606,7 +592,7 @@ def main(argv=None):
     parser.add_argument("--cases", nargs="*", choices=list(CASES), default=list(CASES))
     parser.add_argument("--misses", default=str(MISSES))
     args = parser.parse_args(argv)
-    cpu_s = 0.0
+    started = os.times()
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         supply, logic = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDDL"))
@@ -614,25 +600,22 @@ def main(argv=None):
 
         # no case turns the aggressor on, so its run is left out
         runner = model.Runner(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), OSDI)
-        try:
-            parameters = model.fit(model.characterise(runner, aggressor=False))
-        finally:
-            cpu_s += runner.cpu_s
+        parameters = model.fit(model.characterise(runner, aggressor=False, workers=WORKERS))
         (folder / "sar_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
         card = folder / "sar_model.spice"
         card.write_text(model.model_card(parameters, "lonvet"))
 
         simulator = Simulator(folder, environment("SIGNOFF_HEADER"), card)
         checks = Checks(misses)
-        try:
-            for name in args.cases:
-                sequence = CASES[name](parameters, supply, logic)
-                sequence.judge(simulator.run(sequence), checks)
-        finally:
-            cpu_s += simulator.cpu_s
+        sequences = [CASES[name](parameters, supply, logic) for name in args.cases]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            records = list(pool.map(simulator.run, sequences))
+        for sequence, record in zip(sequences, records):
+            sequence.judge(record, checks)
     except (BenchError, model.RunError, settling.RecordError, KeyError, ValueError, OSError) as problem:
-        print(f"sar: {problem} (after {cpu_s:.1f} s of ngspice CPU)", file=sys.stderr)
+        print(f"sar: {problem} (after {ngspice_cpu(started):.1f} s of ngspice CPU)", file=sys.stderr)
         return 1
+    cpu_s = ngspice_cpu(started)
 
     listed, unlisted = checks.listed, checks.unlisted
     summary = [f"checks = {len(checks.lines)}", f"listed_misses = {len(listed)}", f"failures = {len(unlisted)}",

@@ -427,7 +427,9 @@ Calibration bench in the faults stage
    after another. ``sar`` now runs three decks side by side, one ngspice
    thread each, which took it from about 6 minutes to 2.3 minutes of wall
    time at tt (``signoff sim signoff/lonvet.toml sar``, 347 CPU-seconds,
-   101 checks and no failure).
+   101 checks and no failure). The whole ``.ci/run`` on a clean clone of
+   commit d9bcd36 then took 1707 s, with 207 s for the faults, and gave
+   the same table of rows as the run at e15df0c.
 
 Offset drift
 ------------

@@ -55,8 +55,21 @@ def check_log(text, name):
         raise RunError(f"{name}: ngspice reported '{line.strip()}'")
 
 
+def cpu_since(started):
+    """CPU seconds of every child process reaped since os.times() gave started."""
+    now = os.times()
+    return (now.children_user - started.children_user) + (now.children_system - started.children_system)
+
+
+def stdcell_netlist():
+    path = Path(os.environ.get("PDK_ROOT", "/nonexistent"), STDCELLS)
+    if not path.is_file():
+        raise RunError(f"missing {path}")
+    return path
+
+
 class Runner:
-    """Writes each deck into the run folder and runs it in ngspice, one at a time."""
+    """Writes each deck into the run folder and runs it in ngspice; characterise may run several side by side."""
 
     def __init__(self, folder, header, netlist, osdi=None):
         self.folder, self.header, self.netlist, self.osdi = Path(folder), Path(header), Path(netlist), osdi
@@ -64,15 +77,12 @@ class Runner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise RunError(f"missing {path}")
-        self.stdcells = Path(os.environ.get("PDK_ROOT", "/nonexistent"), STDCELLS)
-        if not self.stdcells.is_file():
-            raise RunError(f"missing {self.stdcells}")
+        self.stdcells = stdcell_netlist()
 
     @property
     def cpu_s(self):
         """CPU time of every ngspice run since the runner was made, parallel runs included."""
-        now = os.times()
-        return (now.children_user - self.started.children_user) + (now.children_system - self.started.children_system)
+        return cpu_since(self.started)
 
     def deck(self, body, extra=()):
         text = (BODIES / f"{body}.sp").read_text().replace("@root@", str(ROOT)).replace("@osdi@", str(self.osdi))

@@ -550,8 +550,8 @@ class Simulator:
     def __init__(self, folder, header, card, osdi=OSDI, cosim=COSIM, minutes=10):
         self.folder, self.header, self.card = Path(folder), Path(header), Path(card)
         self.osdi, self.cosim, self.minutes = Path(osdi), Path(cosim), minutes
-        self.stdcells = Path(os.environ.get("PDK_ROOT", "/nonexistent"), model.STDCELLS)
-        for path in (self.header, self.card, self.osdi, self.cosim, self.stdcells):
+        self.stdcells = model.stdcell_netlist()
+        for path in (self.header, self.card, self.osdi, self.cosim):
             if not path.is_file():
                 raise BenchError(f"missing {path}")
 
@@ -573,11 +573,6 @@ class Simulator:
     def run(self, sequence):
         model.ngspice(self.deck(sequence), self.minutes)
         return Record(self.folder / f"{sequence.name}.txt")
-
-
-def ngspice_cpu(started):
-    now = os.times()
-    return (now.children_user - started.children_user) + (now.children_system - started.children_system)
 
 
 def environment(name):
@@ -613,9 +608,9 @@ def main(argv=None):
         for sequence, record in zip(sequences, records):
             sequence.judge(record, checks)
     except (BenchError, model.RunError, settling.RecordError, KeyError, ValueError, OSError) as problem:
-        print(f"sar: {problem} (after {ngspice_cpu(started):.1f} s of ngspice CPU)", file=sys.stderr)
+        print(f"sar: {problem} (after {model.cpu_since(started):.1f} s of ngspice CPU)", file=sys.stderr)
         return 1
-    cpu_s = ngspice_cpu(started)
+    cpu_s = model.cpu_since(started)
 
     listed, unlisted = checks.listed, checks.unlisted
     summary = [f"checks = {len(checks.lines)}", f"listed_misses = {len(listed)}", f"failures = {len(unlisted)}",

@@ -143,10 +143,12 @@ same). The block figures come from ``make characteristics`` at commit
      - ``dcshift`` (``out_ripple_mv``)
    * - core area
      - 38964 um2
-     - ``signoff run signoff/core.toml``
+     - ``signoff run signoff/core.toml`` in the whole run at e15df0c, drawn
+       layout
    * - calibration logic, routed
      - 13118 um2 core (5000 um2 in 332 cells)
-     - ``make flow-bench`` (``area_um2``, ``cell_area_um2``, ``cells``)
+     - ``flow`` (``area_um2``, ``cell_area_um2``, ``cells``) in the whole run
+       at e15df0c, routed logic
 
 At ff_hot one of the nine runs of ``trim_dac_unit`` (three temperatures by
 three supplies) stops before the enable, so only the 27 C figure at 3.3 V is

@@ -2,8 +2,9 @@ lonvet supply level at which vok rises, slow supply ramp with enable high
 .include $ROOT/benches/lib/environment.spice
 .option method=gear reltol=1e-4
 
-* 0 to the corner supply in 200 us
-vdd vdd 0 pwl(0 0 200u {vdd})
+* fast to 2.5 V, below any trip, then 15 mV/us past 3.0 V to 3.3 V, so that
+* a die that never trips in the window shows it
+vdd vdd 0 pwl(0 0 20u 2.5 73.3u 3.3)
 vl vddl 0 pwl(0 0 0.2u {vddl})
 vagnd agnd 0 0
 xsub agnd sub bench_substrate
@@ -17,19 +18,20 @@ cvbp vdd vbp 1p
 cvcn vcn 0 1p
 cvcp vdd vcp 1p
 
-.csparam supply={vdd} logic_supply={vddl}
+.csparam logic_supply={vddl}
 
 .control
 save v(vdd) v(vok)
 * no klu here, because with it some seeds stopped at the ptat transistor as
 * vok switched, while the default sparse solver ran them all
-tran 10n 200u uic
+tran 20n 73.3u uic
 let half = logic_supply/2
-meas tran t_vok when v(vok)=half rise=last
-meas tran vok_on_v find v(vdd) at=t_vok
-meas tran vok_end find v(vok) at=199.9u
-let vok_high = vok_end gt half
-echo "vok_high = $&vok_high"
+
+* first rise once vddl is up; a die that never trips leaves this measure without a value
+meas tran t_vok when v(vok)=half rise=1 td=1u
+meas tran v_trip find v(vdd) at=t_vok
+let vok_on_v = v_trip
+echo "vok_on_v = $&vok_on_v"
 shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

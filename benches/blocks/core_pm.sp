@@ -1,22 +1,22 @@
-core follower phase margin at VDD/2 by the Tian method, bias block as transistors
+core follower phase margin at VDD/2 by the Tian method, bias block and switches as transistors
 .include $ROOT/ip/bias.spice
+.include $ROOT/ip/switches.spice
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
 xbias vdd 0 0 en enb vbn vbp vcn vcp vok vref bias
 
-vin in 0 dc {vdd/2}
-rs in inp 1k
+vin sig 0 dc {vdd/2}
+rs sig in 1k
 xcore vdd 0 0 inp inn out vbn vbp vcn vcp en enb trim_a trim_b core
 cl out 0 5p
 rl out 0 20k
 
-* probe between out and the feedback stand-in
+* probe between out and the feedback gate, switches in the follower state
 vt out fb dc 0 ac 0
 it 0 fb dc 0 ac 0
-rfb fb inn 2k
-cfb inn 0 0.2p
+xsw vdd 0 0 in fb inp inn mid 0 vdd 0 vdd 0 vdd switches
 
 * mid-scale dac current
 ia trim_a 0 5u

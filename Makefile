@@ -16,7 +16,7 @@ FLOW := build/flow/done
 ROUTED := build/flow/results/ihp-sg13g2/lonvet_sar/base/6_final.v
 CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 
-.PHONY: all setup cosim model rtl-bench reset-bench flow flow-bench pytest signoff pending test layout layout-rules crossings characteristics clean
+.PHONY: all setup cosim model rtl-bench reset-bench flow flow-bench pytest signoff pending test layout layout-rules crossings samples characteristics clean
 
 # main whole-circuit bench at the typical corner, on the extracted core
 all: setup cosim layout
@@ -115,6 +115,12 @@ layout-rules: layout setup
 crossings: setup cosim layout
 	status=0; $(SIGNOFF) run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml || status=1; \
 		$(PYTHON) doc/crossings_table.py > doc/crossings.rst && exit $$status
+
+# every whole-circuit bench at five mismatch samples at tt, outside CI; doc/samples.rst
+# is written from the run and counts the runs that gave no value
+samples: setup cosim layout
+	status=0; $(SIGNOFF) run $(if $(JOBS),-j $(JOBS)) crossings/samples.toml || status=1; \
+		$(PYTHON) doc/samples_table.py > doc/samples.rst && exit $$status
 
 # block figures of the datasheet at the three corners, outside CI
 characteristics: setup

@@ -42,6 +42,20 @@ Floating mirror gate in power-down
    only, anywhere from 0.15 to 1.5 V, and the power-down operating point at
    ss_cold needed gmin stepping. An NMOS switch on enb_h now holds it at vss.
 
+Phase margin of the drawn core against the whole follower
+   The rows pm_core of ``signoff/core.toml`` and pm_mid of ``stab`` claim
+   the same loop, but gave 60.8 and 72.5 deg at ff_hot in the whole run at
+   commit e15df0c. ``benches/blocks/core_pm.sp`` closed the follower through
+   2 kohm and 0.2 pF in place of the feedback gate. That is twice the gate's
+   resistance at ss_cold and about five times its resistance at ff_hot, and
+   with the input pairs' capacitance on inn it puts a pole near 140 MHz,
+   about 13 degrees at the 34 MHz crossover by hand estimate. ``stab``
+   closes the loop through the real gate. The core's bench now closes it
+   through the switches block in the follower state, as the whole analog
+   does, and gives 72.8 deg at ff_hot (``signoff sim signoff/core.toml pm
+   --corner ff_hot``), 0.3 deg from ``stab``. The bench still takes ideal
+   5 uA trim currents and leaves out the wire loads of ``lonvet_analog``.
+
 Comparator and switches
 -----------------------
 

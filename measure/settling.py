@@ -87,22 +87,63 @@ def settle_time(time, value, start, window=5e-9, tolerance=1e-3, final_span=0.5e
     return crossing - start, final
 
 
+def falling_edge_last(time, signal):
+    """Time of the last fall of signal through half of its swing."""
+    low, high = np.min(signal), np.max(signal)
+    if high - low <= 0:
+        raise RecordError("the aggressor never switches")
+    above = signal >= 0.5 * (low + high)
+    ends = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(ends) == 0:
+        raise RecordError("the aggressor never stops")
+    return time[ends[-1] + 1]
+
+
+def span_average(time, value, begin, end):
+    mask = (time >= begin) & (time <= end)
+    if np.count_nonzero(mask) < 2:
+        raise RecordError(f"no samples between {begin} and {end} s")
+    return np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0])
+
+
+def aggressor_shift(time, value, drive, start, settle, final, margin=0.2e-6, span=0.2e-6):
+    """Level with the aggressor on less the final level after it stops.
+
+    The aggressor must run on for margin past the settling instant, or the
+    settling time was judged partly without it."""
+    end = falling_edge_last(time, drive)
+    if start + settle + margin > end:
+        raise RecordError(f"the aggressor stops {(end - start) * 1e6:.3f} us after enable, "
+                          f"less than {margin * 1e6:.1f} us past settling at {settle * 1e6:.3f} us")
+    return span_average(time, value, end - span, end) - final
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file with out and the enable pin")
     parser.add_argument("--name", default="settle_us")
     parser.add_argument("--after", type=float, default=0.0, help="ignore the record before this time (s)")
     parser.add_argument("--final-span", type=float, default=0.5e-6, help="end of the record averaged as the final value (s)")
+    parser.add_argument("--least-record", type=float, default=0.0, help="the record must run this long after enable (s)")
+    parser.add_argument("--aggressor", action="store_true",
+                        help="a third column holds the aggressor's drive, which must outlast settling by 0.2 us")
     args = parser.parse_args(argv)
-    time, (out, enable) = read_wrdata(args.record, 2)
+    time, columns = read_wrdata(args.record, 3 if args.aggressor else 2)
     keep = time >= args.after
     if np.count_nonzero(keep) < 3:
         raise RecordError(f"{args.record}: nothing after {args.after} s")
-    time, out, enable = time[keep], out[keep], enable[keep]
+    time = time[keep]
+    out, enable, *drive = (column[keep] for column in columns)
     start = rising_edge(time, enable)
+    if time[-1] - start < args.least_record:
+        raise RecordError(f"the record ends {(time[-1] - start) * 1e6:.3f} us after enable, "
+                          f"short of {args.least_record * 1e6:.2f} us")
     settle, final = settle_time(time, out, start, final_span=args.final_span)
     print(f"{args.name} = {settle * 1e6:.4f}")
     print(f"final_v = {final:.6f}")
+    if args.aggressor:
+        shift = aggressor_shift(time, out, drive[0], start, settle, final)
+        print(f"aggressor_shift_mv = {shift * 1e3:.5f}")
     return 0
 
 

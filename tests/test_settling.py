@@ -131,3 +131,56 @@ def test_short_final_span(tmp_path, capsys):
     assert float(printed["settle_us"]) == pytest.approx(50e-3 * np.log(3000) + 2.5e-3, rel=0.01)
     with pytest.raises(settling.RecordError):
         settling.main([str(path), "--final-span", "0.65e-6"])
+
+
+def aggressor_record(stop, shift=0.5e-3, tau=50e-9, start=1e-6, end=5e-6, step=0.5e-9):
+    """A wake whose level sits shift above final while a 200 MHz drive runs up to stop."""
+    time, value, enable = exponential_record(tau=tau, start=start, end=end, step=step)
+    running = (time >= start - 0.1e-6) & (time < stop)
+    drive = np.where(running & ((time - start) % 5e-9 < 2.5e-9), 1.2, 0.0)
+    return time, value + np.where(running, shift, 0.0), enable, drive
+
+
+@pytest.mark.parametrize("shift", [0.5e-3, -0.2e-3])
+def test_aggressor_shift_known_answer(shift):
+    time, value, enable, drive = aggressor_record(stop=1.8e-6, shift=shift)
+    settle, final = settling.settle_time(time, value, 1e-6)
+    assert final == pytest.approx(3.0, abs=1e-6)
+    assert settling.aggressor_shift(time, value, drive, 1e-6, settle, final) == pytest.approx(shift, abs=10e-6)
+
+
+def test_aggressor_must_outlast_settling_by_0u2():
+    # settles 0.80 us after enable, so the drive must run to 1.0 us after it
+    time, value, enable, drive = aggressor_record(stop=2.1e-6, shift=0.0, tau=100e-9)
+    settle, final = settling.settle_time(time, value, 1e-6)
+    assert settle == pytest.approx(100e-9 * np.log(3000) + 2.5e-9, rel=0.01)
+    settling.aggressor_shift(time, value, drive, 1e-6, settle, final)
+    time, value, enable, drive = aggressor_record(stop=1.9e-6, shift=0.0, tau=100e-9)
+    with pytest.raises(settling.RecordError):
+        settling.aggressor_shift(time, value, drive, 1e-6, settle, final)
+
+
+def test_aggressor_that_never_switches_fails():
+    time, value, enable, drive = aggressor_record(stop=1.8e-6, shift=0.0)
+    with pytest.raises(settling.RecordError):
+        settling.aggressor_shift(time, value, np.full_like(time, 1.2), 1e-6, 0.5e-6, 3.0)
+
+
+def test_main_with_aggressor(tmp_path, capsys):
+    time, value, enable, drive = aggressor_record(stop=1.8e-6, shift=0.5e-3)
+    record = tmp_path / "wake.txt"
+    write(record, time, value, enable, drive)
+    assert settling.main([str(record), "--aggressor", "--least-record", "3.5e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["aggressor_shift_mv"]) == pytest.approx(0.5, rel=0.02)
+    with pytest.raises(settling.RecordError):
+        settling.main([str(record)])
+
+
+def test_short_record_fails(tmp_path):
+    time, value, enable = exponential_record(tau=50e-9, end=4.0e-6)
+    record = tmp_path / "wake.txt"
+    write(record, time, value, enable)
+    assert settling.main([str(record), "--least-record", "2.9e-6"]) == 0
+    with pytest.raises(settling.RecordError):
+        settling.main([str(record), "--least-record", "3.5e-6"])

@@ -9,10 +9,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+from scipy.optimize import brentq
+
 from measure import settling
 
 ROOT = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "benches" / "model"
+# decks side by side, one ngspice thread each
+WORKERS = 2
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # lines of an ngspice log that void a run
@@ -28,9 +33,20 @@ CHARACTERISATION = {
                      "rise_mid_ns", "rise_top_ns", "rise_bottom_ns"],
     "comparator": ["offset_comparator_mv"],
     "bias": ["vok_rise_v", "vok_fall_v"],
+    "dac": ["trim_final_ua"],
     "delay": ["wake_delay_us", "leave_v"],
     "aggressor": ["shift_aggressor_uv"],
 }
+
+# step records that the bias and dac runs write, and the prefix of their figures
+STARTS = {"bias_start.txt": "bias", "dac_start.txt": "trim"}
+
+# the start fits judge settling into 5% of the final value
+BAND = 0.05
+MOST_DAMPING = 50.0
+
+# codes of the wake comparison; the first error is judged at mid-scale, the other two together
+WAKE_CODES = (0, 32, 63)
 
 
 class RunError(RuntimeError):
@@ -84,17 +100,20 @@ class Runner:
         """CPU time of every ngspice run since the runner was made, parallel runs included."""
         return cpu_since(self.started)
 
-    def deck(self, body, extra=()):
+    def deck(self, body, extra=(), name=None, values=None):
         text = (BODIES / f"{body}.sp").read_text().replace("@root@", str(ROOT)).replace("@osdi@", str(self.osdi))
+        for key, value in (values or {}).items():
+            text = text.replace(f"@{key}@", str(value))
         includes = [self.header, self.netlist, self.stdcells, ROOT / "benches/lib/environment.spice",
                     ROOT / "ip/lonvet_analog.spice", *extra]
-        lines = [f"lonvet model bench: {body}", *(f'.include "{path}"' for path in includes), text, ".end", ""]
-        path = self.folder / f"{body}.sp"
+        name = name or body
+        lines = [f"lonvet model bench: {name}", *(f'.include "{path}"' for path in includes), text, ".end", ""]
+        path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines))
         return path
 
-    def run(self, body, expected, extra=(), minutes=20):
-        return parse_values(ngspice(self.deck(body, extra), minutes), expected)
+    def run(self, body, expected, extra=(), minutes=20, name=None, values=None):
+        return parse_values(ngspice(self.deck(body, extra, name, values), minutes), expected)
 
 
 def ngspice(deck, minutes):
@@ -133,9 +152,111 @@ def wake_constant(values):
     return delay / math.log(2.0)
 
 
+def unit_response(time, damping):
+    """Step response of a second-order low-pass at a natural frequency of 1 rad/s."""
+    if not damping > 0:
+        raise RunError(f"no second-order response with a damping of {damping}")
+    t = np.maximum(np.asarray(time, dtype=float), 0.0)
+    if abs(damping - 1.0) < 1e-9:
+        return 1.0 - np.exp(-t) * (1.0 + t)
+    if damping < 1.0:
+        ringing = math.sqrt(1.0 - damping ** 2)
+        return 1.0 - np.exp(-damping * t) * (np.cos(ringing * t) + damping / ringing * np.sin(ringing * t))
+    # the two real poles as exponentials, so that neither overflows
+    spread = math.sqrt(damping ** 2 - 1.0)
+    slow, fast = np.exp((spread - damping) * t), np.exp(-(spread + damping) * t)
+    return 1.0 - 0.5 * (slow + fast) - 0.5 * damping / spread * (slow - fast)
+
+
+def step_features(time, value, start, band=BAND):
+    """Time to half, overshoot and time into the band of a step that begins at start.
+
+    Times count from start, and levels are fractions of the swing from the value at start to the
+    final value, the average over the last tenth of the record, which must stay within a tenth of
+    the band."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    after = time >= start
+    if np.count_nonzero(after) < 10 or not time[0] <= start:
+        raise RunError("the record does not cover the step")
+    t, v = time[after] - start, value[after]
+    tail = t >= 0.9 * t[-1]
+    final = np.trapezoid(v[tail], t[tail]) / (t[tail][-1] - t[tail][0])
+    initial = np.interp(start, time, value)
+    swing = final - initial
+    if not abs(swing) > 1e-3 * np.max(np.abs(v)):
+        raise RunError("the record has no step")
+    level = (v - initial) / swing
+    if np.max(np.abs(level[tail] - 1.0)) > band / 10.0:
+        raise RunError("the step is still moving in the last tenth of its record")
+
+    k = np.nonzero(level >= 0.5)[0][0]
+    half = t[k] if k == 0 else t[k - 1] + (0.5 - level[k - 1]) * (t[k] - t[k - 1]) / (level[k] - level[k - 1])
+    overshoot = max(float(np.max(level)) - 1.0, 0.0)
+
+    outside = np.nonzero(np.abs(level - 1.0) > band)[0]
+    last = outside[-1]
+    d0, d1 = abs(level[last] - 1.0) - band, abs(level[last + 1] - 1.0) - band
+    settled = t[last] + d0 / (d0 - d1) * (t[last + 1] - t[last])
+    return half, overshoot, settled
+
+
+def unit_features(damping, band=BAND):
+    """step_features of unit_response, in radians."""
+    slowest = damping - math.sqrt(damping ** 2 - 1.0) if damping > 1.0 else damping
+    span = 20.0 * (math.log(2.0 / band) + 2.0) / slowest
+    time = np.linspace(0.0, span, 200001)
+    return step_features(time, unit_response(time, damping), 0.0, band)
+
+
+def second_order(half, overshoot, settled, band=BAND):
+    """Natural frequency in Hz and damping of the second-order step response with these features.
+
+    An overshoot sets the damping, and the time into the band the frequency. An overshoot under a
+    tenth of the band counts as none, and the response is then critically damped or overdamped, with
+    the damping from the ratio of the time into the band to the time to half. An overshoot of 100% or
+    more, as a start-up kick gives, is beyond any second-order response, so the fit keeps the time to
+    half with critical damping."""
+    if not (math.isfinite(half) and math.isfinite(settled) and math.isfinite(overshoot)) \
+            or half <= 0 or settled < half or overshoot < 0:
+        raise RunError(f"no second-order fit to a half at {half:g} s, a band at {settled:g} s and "
+                       f"an overshoot of {overshoot:g}")
+    if overshoot >= 1.0:
+        return float(unit_features(1.0, band)[0] / half) / (2.0 * math.pi), 1.0
+    if overshoot > band / 10.0:
+        damping = -math.log(overshoot) / math.hypot(math.pi, math.log(overshoot))
+    else:
+        ratio = settled / half
+
+        def excess(damping):
+            unit_half, _, unit_settled = unit_features(damping, band)
+            return unit_settled / unit_half - ratio
+
+        if excess(1.0) >= 0.0:
+            damping = 1.0
+        elif excess(MOST_DAMPING) <= 0.0:
+            damping = MOST_DAMPING
+        else:
+            damping = brentq(excess, 1.0, MOST_DAMPING, xtol=1e-4)
+    return float(unit_features(damping, band)[2] / settled) / (2.0 * math.pi), float(damping)
+
+
+def start_figures(folder):
+    """Features of the bias current's and the trim current's step after enable, from the records of their runs."""
+    figures = {}
+    for record, prefix in STARTS.items():
+        time, (value, enable) = settling.read_wrdata(Path(folder) / record, 2)
+        half, overshoot, settled = step_features(time, value, settling.rising_edge(time, enable))
+        figures |= {f"{prefix}_half_us": half * 1e6, f"{prefix}_overshoot_pct": overshoot * 100.0,
+                    f"{prefix}_band_us": settled * 1e6}
+    return figures
+
+
 def fit(values):
     """Model parameters, in SI units, from the figures of the block runs."""
     p2, ugb = second_pole(values["loop_ugb_mhz"] * 1e6, values["loop_pm_deg"])
+    starts = {prefix: second_order(values[f"{prefix}_half_us"] * 1e-6, values[f"{prefix}_overshoot_pct"] / 100.0,
+                                   values[f"{prefix}_band_us"] * 1e-6)
+              for prefix in STARTS.values()}
     return {
         "a0_db": values["loop_a0_db"],
         "ugb_hz": ugb,
@@ -153,7 +274,11 @@ def fit(values):
         "shift_aggressor": values.get("shift_aggressor_uv", 0.0) * 1e-6,
         "offset_comparator": values["offset_comparator_mv"] * 1e-3,
         "tau_mid": values["tau_mid_us"] * 1e-6,
+        "bias_hz": starts["bias"][0],
+        "bias_damping": starts["bias"][1],
         "tau_wake": wake_constant(values),
+        "trim_hz": starts["trim"][0],
+        "trim_damping": starts["trim"][1],
         "vok_rise": values["vok_rise_v"],
         "vok_fall": values["vok_fall_v"],
     }
@@ -171,24 +296,44 @@ def characterise(runner, aggressor=True, workers=1):
     values = {}
     for body, figures in zip(bodies, printed):
         values |= {name: figures[name] for name in CHARACTERISATION[body]}
-    return values
+    return values | start_figures(runner.folder)
 
 
-def wake_error(runner, parameters):
-    """Settling of the transistors' and the model's wake on the same conditions, and their difference in percent."""
+def wake_times(runner, parameters, workers=1):
+    """Settling of the transistors' and the model's wake on the same deck at each of WAKE_CODES."""
     card = runner.folder / "model_card.spice"
     card.write_text(model_card(parameters))
-    runner.run("wake", [])
-    runner.run("wake_model", [], extra=[card])
+    runs = [(body, code) for code in WAKE_CODES for body in ("wake", "wake_model")]
+
+    def run(job):
+        body, code = job
+        runner.run(body, [], extra=[card] if body == "wake_model" else [], name=f"{body}_{code}",
+                   values={"code": code})
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(run, runs))
     times = {}
-    for who in ("transistors", "model"):
-        time, (out, enable) = settling.read_wrdata(runner.folder / f"wake_{who}.txt", 2)
-        start = settling.rising_edge(time, enable)
-        times[who] = settling.settle_time(time, out, start)[0]
-    if times["transistors"] <= 0:
-        raise RunError("the transistors' wake settled at once, so no error can be formed")
-    error = abs(times["model"] - times["transistors"]) / times["transistors"] * 100.0
-    return times, error
+    for code in WAKE_CODES:
+        for who in ("transistors", "model"):
+            time, (out, enable) = settling.read_wrdata(runner.folder / f"wake_{who}_{code}.txt", 2)
+            start = settling.rising_edge(time, enable)
+            times[code, who] = settling.settle_time(time, out, start)[0]
+    return times
+
+
+def wake_errors(times):
+    """Difference of the model's settling from the transistors' in percent, at each code."""
+    errors = {}
+    for code in sorted({code for code, _ in times}):
+        transistors, model = times[code, "transistors"], times[code, "model"]
+        if not transistors > 0:
+            raise RunError(f"the transistors' wake at code {code} settled at once, so no error can be formed")
+        errors[code] = abs(model - transistors) / transistors * 100.0
+    return errors
+
+
+def worst_error(errors, codes):
+    return max(errors[code] for code in codes)
 
 
 def main(argv=None):
@@ -200,20 +345,27 @@ def main(argv=None):
         runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.osdi)
         if not Path(args.osdi).is_file():
             raise RunError(f"missing {args.osdi}; make model builds it")
-        values = characterise(runner)
+        values = characterise(runner, workers=WORKERS)
         parameters = fit(values)
         (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-        times, error = wake_error(runner, parameters)
+        times = wake_times(runner, parameters, workers=WORKERS)
+        errors = wake_errors(times)
     except (KeyError, RunError, settling.RecordError, OSError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"p2_mhz = {parameters['p2_hz'] / 1e6:.6g}")
+    print(f"bias_mhz = {parameters['bias_hz'] / 1e6:.6g}")
+    print(f"bias_damping = {parameters['bias_damping']:.6g}")
     print(f"tau_wake_us = {parameters['tau_wake'] * 1e6:.6g}")
-    print(f"transistor_settle_us = {times['transistors'] * 1e6:.6g}")
-    print(f"model_settle_us = {times['model'] * 1e6:.6g}")
-    print(f"wake_error_pct = {error:.6g}")
+    print(f"trim_mhz = {parameters['trim_hz'] / 1e6:.6g}")
+    print(f"trim_damping = {parameters['trim_damping']:.6g}")
+    for code in WAKE_CODES:
+        print(f"transistor_settle_code{code}_us = {times[code, 'transistors'] * 1e6:.6g}")
+        print(f"model_settle_code{code}_us = {times[code, 'model'] * 1e6:.6g}")
+    print(f"wake_error_pct = {errors[32]:.6g}")
+    print(f"wake_code_error_pct = {worst_error(errors, (0, 63)):.6g}")
     print(f"cpu_s = {runner.cpu_s:.2f}")
     return 0
 

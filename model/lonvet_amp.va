@@ -15,8 +15,9 @@ module lonvet_amp(vdd, vss, vddl, in, out, sense, en, code0, code1, code2, code3
     electrical vdd, vss, vddl, in, out, sense, en, code0, code1, code2, code3, code4, code5;
     electrical sel_cal, fb_open, div_en, strobe, dec, vok, agg, vos;
 
-    // internal states: bias, integrator, second pole, mid, latch, supply good
-    electrical bias, stage1, stage2, mid, latch, supply;
+    // internal states: bias and its rate, core start, trim current and its rate,
+    // integrator, second pole, mid, latch, supply good
+    electrical bias, bias_rate, start, trim, trim_rate, stage1, stage2, mid, latch, supply;
 
     // amplifier
     parameter real a0_db = 85 from (0:200);
@@ -39,13 +40,17 @@ module lonvet_amp(vdd, vss, vddl, in, out, sense, en, code0, code1, code2, code3
     // comparator, divider, wake and supply monitor
     parameter real offset_comparator = 0;
     parameter real tau_mid = 0.3e-6 from (0:inf);
+    parameter real bias_hz = 20e6 from (0:inf);
+    parameter real bias_damping = 1 from (0:inf);
     parameter real tau_wake = 0.1e-6 from (0:inf);
+    parameter real trim_hz = 2e6 from (0:inf);
+    parameter real trim_damping = 1 from (0:inf);
     parameter real vok_rise = 2.9 from (0:inf);
     parameter real vok_fall = 2.85 from (0:inf);
 
     real vl, on, code, calibrating, opened, divided, strobed, aggressor;
     real a0, wu, wp, vin_p, vin_n, offset, vd, drive, top, bottom, rest;
-    real sensed, good, vsupply, awake, span, upper, lower, gain;
+    real sensed, good, vsupply, awake, span, upper, lower, gain, wb, wt;
 
     analog begin
         vl = V(vddl, vss);
@@ -63,15 +68,25 @@ module lonvet_amp(vdd, vss, vddl, in, out, sense, en, code0, code1, code2, code3
              + 16 * `level(code4)
              + 32 * `level(code5);
 
-        // bias: first-order delay after enable, only with the supply good
-        I(bias) <+ tau_wake * ddt(V(bias)) + V(bias) - on;
+        // bias: second-order response to enable, its rate scaled by 1 / wb
+        wb = `M_TWO_PI * bias_hz;
+        I(bias) <+ ddt(V(bias)) / wb - V(bias_rate);
+        I(bias_rate) <+ ddt(V(bias_rate)) / wb + 2 * bias_damping * V(bias_rate) + V(bias) - on;
+
+        // core start: first-order delay after enable
+        I(start) <+ tau_wake * ddt(V(start)) + V(start) - on;
+
+        // trim current as a fraction of its final value: second-order response to enable
+        wt = `M_TWO_PI * trim_hz;
+        I(trim) <+ ddt(V(trim)) / wt - V(trim_rate);
+        I(trim_rate) <+ ddt(V(trim_rate)) / wt + 2 * trim_damping * V(trim_rate) + V(trim) - on;
 
         // supply monitor with hysteresis
         I(supply) <+ 1e-9 * ddt(V(supply))
             - `step(vsupply - vok_rise, 2e-3) * (1 - V(supply))
             + `step(vok_fall - vsupply, 2e-3) * V(supply);
-        // the core drives once the bias passes half of its final value
-        awake = `step(V(bias) - 0.5, 0.02);
+        // the core drives once both the bias and the start pass half of their final values
+        awake = `step(V(bias) - 0.5, 0.02) * `step(V(start) - 0.5, 0.02);
         good = `step(V(supply) - 0.5, 0.02) * awake;
 
         // mid: divider to VDD/2 while div_en, held on its capacitor otherwise
@@ -81,7 +96,8 @@ module lonvet_amp(vdd, vss, vddl, in, out, sense, en, code0, code1, code2, code3
         vin_p = calibrating * V(mid, vss) + (1 - calibrating) * V(in, vss);
         vin_n = opened * V(mid, vss) + (1 - opened) * V(sense, vss);
         // vos is a stimulus pin that moves the input offset in a testbench
-        offset = offset_mid + V(vos, vss) + step * (code - 32) + calibrating * half_step + aggressor * shift_aggressor;
+        offset = offset_mid + V(vos, vss) + (step * (code - 32) + calibrating * half_step) * V(trim)
+            + aggressor * shift_aggressor;
         vd = vin_p - vin_n + offset;
 
         // integrator with slew limits, finite gain around VDD/2 and soft rails

@@ -1,4 +1,4 @@
-* bias start-up after an enable step, and vok on a slow supply sweep
+* bias current after an enable step, and vok on a slow supply sweep
 
 * enable step at 2 us
 vdda vdda 0 {vdd}
@@ -22,20 +22,13 @@ cns vbns 0 1p
 cps vdds vbps 1p
 
 .control
-save vpa#branch voka vdds voks
+save vpa#branch ena voka vdds voks
+
+* replica current after enable, for the fit of the model's bias
+tran 1n 6u
+wrdata bias_start.txt vpa#branch v(ena)
+
 tran 20n 420u
-* last entry into the 5% band after enable, since the kick overshoots
-meas tran i_final find vpa#branch at=30u
-let lo = i_final * 0.95
-let hi = i_final * 1.05
-meas tran t_lo when vpa#branch=lo rise=last
-meas tran t_hi when vpa#branch=hi fall=last
-let t_start = t_lo
-if t_hi > t_lo
-  let t_start = t_hi
-end
-let start_us = (t_start - 2u) * 1e6
-echo "bias_start_us = $&start_us"
 let half = 1.5
 meas tran t_rise when v(voks)=half rise=1
 meas tran t_fall when v(voks)=half fall=1

@@ -11,7 +11,7 @@ xload out 0 bench_load
 
 ven en_pin 0 pwl(0 0 3u 0 3.001u {vddl})
 xben en en_pin vddl 0 sg13g2_buf_2
-xcode vddl 0 code0 code1 code2 code3 code4 code5 bench_code value=32
+xcode vddl 0 code0 code1 code2 code3 code4 code5 bench_code value=@code@
 vsel sel_cal 0 0
 vfb fb_open 0 0
 vdiv div_en 0 0
@@ -21,6 +21,8 @@ vagg agg 0 0
 .control
 pre_osdi @osdi@
 save v(out) v(en)
-tran 10n 6u uic
-wrdata wake_model.txt v(out) v(en)
+* hold the step to 1 ns, because with 10 ns steps the loop (crossover near
+* 40 MHz, second pole near 120 MHz at ff_hot) settled 15% early
+tran 10n 6.6u 0 1n uic
+wrdata wake_model_@code@.txt v(out) v(en)
 .endc

@@ -291,6 +291,51 @@ Wake against the transistors
       ff_hot (the model's transient deck rerun at ff_hot with its record
       kept), so the 2.5 mV belongs to the wake and not to the slew recovery.
 
+   The fourth attempt found the cause in the deck, not in the model. The
+   model deck ran with a 10 ns largest step, and a loop with its crossover
+   near 40 MHz and its second pole near 120 MHz at ff_hot settled 15% early
+   at that step. With 1 and 2 ns steps the same model settled at 0.212 us
+   against the transistors' 0.213 us. The model deck is now held to 1 ns
+   and the transistor deck to 2 ns (10 ns moved the transistors by 1.6%).
+   With the forms below, the bench gave 10.2% at tt, 1.5% at ss_cold and
+   0.7% at ff_hot at code 32, and 2.1 to 3.1% at codes 0 and 63, on the
+   circuit of commit 11946ca.
+
+Bias as a second-order response
+   The model's bias became a second-order response to en, with its
+   frequency and damping fitted from the bias block's own run at the
+   corner. On the circuit of commit 11946ca the start-up kick lifts the
+   replica current to 9 to 10 times its final value within 30 to 45 ns and
+   then falls into its band without undershoot. A least-squares fit gave a
+   damping of 0.07, whose ringing would dip to about half and shut the
+   core's gate. An overshoot of 100% or more is now fitted as critically
+   damped with the measured time to half, an overshoot between 0.5% and
+   100% sets the damping from the overshoot and the frequency from the time
+   into the 5% band, and a response without overshoot is fitted as
+   critically damped or overdamped.
+
+The bias alone does not gate the core
+   At ss_cold the output stays near 0.1 V until 0.19 us after en, while the
+   replica current passes half of its final value at 16 ns. With the bias
+   enabled 1.5 us before the core, the hold disappeared (0.30 us of settling
+   against 0.46 us), and probes showed vcp and vcn recovering from the kick
+   during the hold. The model's core therefore waits for both the bias and
+   a first-order start whose time constant comes from the delay run.
+
+The trim current's start
+   The model carries the DAC's start as a second-order response of the
+   trim term, fitted from a block run of the DAC with its bias, its summing
+   nodes held and the code at 0. A least-squares fit with critical damping
+   reached 94% of the trim current at 0.82 us against 0.54 us in the run at
+   ff_hot, because the record is a dead time followed by a steep rise. The
+   fit now matches the time into the 5% band, which is what the settling at
+   codes 0 and 63 depends on.
+
+Unsettled record read as settled
+   The fit took the final value of a record as the mean of its last tenth,
+   so a record still moving at its end passed as settled. That last tenth
+   must now stay within a tenth of the band, or the fit fails.
+
 Run time
 --------
 

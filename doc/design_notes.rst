@@ -132,6 +132,69 @@ Time step too small at the unit emitter
    has not been found. Every bench of the sign-off runs through at every
    corner and seed.
 
+Trim current late after a wake
+   On the block bench ``trim_dac_wake`` (vref and vbn stepped at enable, the
+   summing nodes held at VDD-0.3 V) the differential trim current reached 1 %
+   of its final value 0.69 to 0.83 us after enable at codes 0 and 63. The V/R
+   loop needed about 0.15 us to slew its 0.2 pF compensation node from a 2 uA
+   tail, and the gate line, 84 unit gates on the 4 uA of a 20-unit diode bank,
+   then charged for about 0.3 us and settled with an 80 ns time constant. The
+   loop now has a 4 uA tail and a 25 um2 capacitor, the unit resistor carries
+   8 uA so that the mirror gate node falls quickly, the diode bank has 60 units
+   on 12 uA, and a booster charges the line from the supply until a sense bank
+   draws its reference. The current reaches 1 % in 143 to 165 ns and 0.3 % in
+   162 to 257 ns on nominal devices, and 1 % within 218 ns over five seeds at
+   each corner.
+
+Sense node coupled into the gate line
+   When the booster stopped, its sense node fell from about 1.6 V to 0.15 V and
+   coupled about 10 fC into the gate line through the drain overlap of the
+   sense units and the follower's gate. This held the current 1 to 2 % low for
+   about 0.2 us at ss_cold. The catch xm19, whose gate sits a diode step above
+   the line, now stops the sense node about 0.3 V above vgu.
+
+Booster follower on at ff_hot
+   With the catch level 0.56 V above vgu the follower still conducted at 85 C
+   on fast devices and raised the unit current by about 6 %. A wider catch
+   diode brings the level to about 0.3 V, and a level of 0.24 V changes the
+   unit current at ff_hot by less than 0.05 % from there.
+
+Unit current drift from a narrow catch source
+   A 0.5 um wide PMOS first fed the catch 0.55 uA into the gate line. Its ratio
+   to the 2 um mirror units moved with temperature, so the unit current fell
+   0.2 % more from 0 to 85 C than before. The catch now takes one whole mirror
+   unit, which counts in the 12 uA of the diode bank.
+
+Booster stop point
+   The booster stops well above the ratio of xm9 to the sense bank, because
+   the sense units and xm9 sit at other drain voltages during the wake than
+   the diode bank, and the offset moves with the corner. With ten sense units
+   the line overshot by 6 to 12 % and the diode bank needed about 0.1 us more
+   to pull it back. Eleven units leave at most 3 % of overshoot (ff_hot) on
+   nominal devices.
+
+Supply rejection of the faster V/R loop
+   Doubling the tail current raised the shift of vr between 3.0 and 3.6 V from
+   2.4 to 2.6 mV (ideal vref, tt), because only one drain of the input pair
+   moves with the supply. The pair was lengthened from 2 to 4 um, which gives
+   1.6 mV. The unit current on ``trim_dac_unit`` at tt now moves 1.08 % between
+   3.0 and 3.6 V, against 1.14 % before.
+
+Trim step above 0.6 mV at ss_cold
+   ``cal`` gave a step of 0.603 mV at ss_cold on nominal devices before this
+   change. The unit resistor was lengthened so that the unit current is 1.5 %
+   lower, which gives 0.594 mV there and a range of plus or minus 17.07 mV at
+   ff_hot, the lowest of the three corners.
+
+Whole-circuit wake set by vref
+   The trim current now follows vref within about 0.15 us, so the wake of the
+   whole circuit at codes 0 and 63 follows the bias. In a power-up run of the
+   whole analog with the input at VDD-0.2 V, vref dips to 0.83 V at ss_cold
+   and recovers only after 1.5 us, and the output settles within 1 mV in 0.24
+   to 1.08 us after enable. With the DAC fed a settled vref that rises with a
+   60 ns time constant at enable, the output settles in 0.22 to 0.46 us at
+   codes 0, 32 and 63 at every corner.
+
 Whole-circuit benches
 ---------------------
 

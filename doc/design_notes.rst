@@ -128,6 +128,69 @@ vok spread set by the npn pair
    ramp so that vok rose near 2.0 V. The next attempt must keep the bias
    settling after a wake as it is now.
 
+vok spread at three sigma of 30 samples
+   The row vok_level now takes 30 samples at every corner and judges the
+   mean plus and minus three sigma against 2.8 to 3.0 V. On the bias of
+   commit 4797b02, 30 samples at ss_cold rose at 2.8975 V mean with a sigma
+   of 47 mV, so the upper bound was 3.039 V. Four attempts were run on
+   copies of the bias with ``signoff sim`` of ``vokramp`` at 30 or 100
+   samples (schematic):
+
+   1. Eight unit emitters against eight instances of nx=8, the PTAT mirror at
+      4u/8u, a 16u/4u supply comparator pair with 4u/8u loads and a 2 um wide
+      divider: a sigma of 27 mV over 97 samples at ss_cold (mean 2.909 V).
+      With mismatch on one device class at a time the npn arrays gave 26 mV,
+      the MOS devices 10 and the resistors 5.
+   2. Sixteen unit emitters at twice the current (two mirror units and two
+      xm12) against sixteen instances of nx=8, so that dvbe is VT ln 16, and
+      vref from four xm14 into four emitters: a sigma of 18 to 22 mV, but the
+      wake at codes 0 and 63 took 0.92 us at tt. The kick pulls vbg low, the
+      four xm14 drove vref to 1.56 V, and vref then fell with the slow PTAT
+      loop.
+   3. The mirror back at 4u/4u, one xm12 (dvbe = VT ln 8), one xm14 into four
+      emitters at a quarter of the density, with a series resistor of two
+      thirds of xr2 that adds VT ln 4 and so keeps vref and its slope: a
+      wake of 0.45 to 0.54 us, but a sigma of 26 to 30 mV (MOS 17, npn 20 at
+      tt) and a lower bound of 2.74 V at ff_hot.
+   4. The arrays and mirrors of attempt 2 with the reference output of
+      attempt 3: the wake took 0.81 us at every corner, set by the PTAT loop
+      on 2 uA.
+
+   The bias now runs the PTAT loop of attempt 4 on 4 uA (xr2 halved, xr3 at
+   twice the width, xr3b at half of xr2, the current check xm40 at half its
+   width), and the 2 um wide divider has its lower resistor at 102.7 um to
+   bring the mean rise near 2.90 V. The wake at codes 0 and 63 took 0.25 to
+   0.44 us on nominal devices (``wake_code`` at each corner), and
+   ``vokramp`` at 30 samples gave a sigma of 16.8, 18.1 and 21.1 mV and
+   three-sigma bounds of 2.851 to 2.952, 2.840 to 2.949 and 2.833 to 2.960 V
+   at ss_cold, tt and ff_hot, with all 90 runs through. The whole run of the
+   README repeats these.
+
+Main-loop kick held by the PTAT loop
+   With the PTAT loop on 4 uA the model's bias record shows the main loop's
+   current at 88 uA, eleven times its final value, 0.06 us after enable at
+   ss_cold, and back within 5 % 0.45 us after enable; the bias of commit
+   4797b02 gave 79 uA and 0.42 us in the same deck. The kick of both loops
+   ends only when the sense node sees both loops carry current in series.
+   Two ways of ending the main loop's kick sooner were tried and taken back:
+
+   1. The sense node read the main loop alone, and the PTAT loop had its own
+      kick (xm31 from vbg into a1 while a copy of the PTAT current was under
+      the 1 uA that the main loop sinks, with y held high in power-down, so
+      the PTAT kick waited for the main loop). The wake at codes 0 and 63
+      took 0.29 to 0.38 us, and the model bench gave 1.5 % and 7.8 % at
+      ss_cold, but 41.5 % and 27.8 % at ff_hot, where vref came late; two of
+      30 ``vokramp`` seeds stopped at tt, and the operating point of the
+      model's loop deck failed at tt.
+   2. The same with y held low in power-down and the PTAT kick a NOR of y and
+      enb_h, so that both loops start together: the wake took 0.35 to 0.43
+      us, but the loop deck's operating point failed at tt and the model's
+      bias deck stopped at ss_cold 0.1 us after enable.
+
+   A weaker main kick (xm30 at 0.5u/4u or 0.5u/10u) lowered the peak to 27
+   or 16 uA but took 0.54 or 0.69 us into the band at ss_cold. The kick
+   stays as it was.
+
 vokramp stopped while vok rose
    With KLU, some seeds stopped with the time step too small at the PTAT
    loop's transistor xq1 just as vok switched: one of five at ff_hot with
@@ -142,9 +205,44 @@ Time step too small at the unit emitter
    start-up fault without its capacitors at ff_hot, and one of the nine runs
    of ``benches/blocks/trim_dac_unit.sp`` at ff_hot, at 1.498 us just before
    the enable (``make characteristics``). The last stops with KLU or without,
-   and with an NMOS clamp from the emitter to vss in power-down. The cause
-   has not been found. Every bench of the sign-off runs through at every
-   corner and seed.
+   and with an NMOS clamp from the emitter to vss in power-down.
+
+Time step too small at the edges of the supply detector
+   A power-up deck of the whole analog (enable at 1 us, code fixed, 4.5 us,
+   40 samples a corner, kept out of the project as a one-off run) stopped
+   with the time step too small in 5, 11 and 4 of 40 runs at tt, ss_cold
+   and ff_hot on the bias of commit 4797b02. The stops come at edges: while
+   the vok gate switches, about 1 us after enable, at the enable itself, at
+   the corner of the supply ramp, and with enable low at 0.1 to 0.2 us of the
+   supply ramp, when the level shifters switch. The device named is always
+   the first bipolar transistor of the list, xq1; with a PNP of the kit put in
+   its place for a trial, the PNP was named. A failing seed failed at the same
+   instant with reltol 1e-2, vntol 1 mV, abstol 1 uA or itl4 100, so the solver
+   finds no solution at any step there and the named device is not the cause.
+   On copies of the bias in ``vokramp`` at 100 samples: every NMOS of the bias
+   on vss gave no stop at tt and ss_cold but 6 at ff_hot; the substrate tie
+   held by an ideal source gave 5 at tt; the three long narrow devices
+   (l/w 80 to 530) split into series stacks gave 2 at tt, as before. A copy
+   of the kit with the hv NMOS junction series resistances set to zero gave
+   no stop in 100 ``vokramp`` seeds at ss_cold but 9 of 40 in the power-up
+   deck at tt. The cause has not been found.
+
+   Two changes lowered the count and stay. The logic gates of the bias
+   (start-up NOR, vddok inverter, vok gate, Schmitt trigger, output
+   inverter, the PTAT kick's inverter) and the level shifters take their
+   NMOS bulks from local vss taps rather than the analog substrate tie;
+   they switch rail to rail, so a few millivolts on the tie do not move
+   them. With the bias of attempt 1 above, the power-up deck then ran 40 of
+   40 at every corner, against 34 of 40 at tt before. A Schmitt trigger on
+   okn gives the vok gate one fast edge in place of a slow crossing (a plain
+   inverter there stopped 11 of 100 ``vokramp`` seeds at tt). And
+   ``vokramp`` holds its time step to 5 ns: 1 stop in 100 seeds at tt, against
+   2 in 30 with 20 ns, at 15 to 25 CPU-seconds a run. With the bias as it
+   now stands, the power-up deck stopped in 3, 0 and 1 of 40 runs (tt,
+   ss_cold, ff_hot), all but one at 0.1 to 0.15 us of the supply ramp with
+   enable low, where a node of the vok gate's pull-up stack ran away to
+   -4 V in the solver. The sign-off runs and ``make samples`` count the
+   runs that stop; the README gives those counts.
 
 Trim current late after a wake
    On the block bench ``trim_dac_wake`` (vref and vbn stepped at enable, the
@@ -398,6 +496,21 @@ Unsettled record read as settled
    The fit took the final value of a record as the mean of its last tenth,
    so a record still moving at its end passed as settled. That last tenth
    must now stay within a tenth of the band, or the fit fails.
+
+Wake against the transistors after the new PTAT loop
+   With the bias of this commit the model bench gave 51.9 % (model_wake)
+   and 23.7 % (model_wake_code) at ss_cold and 22.5 % and 38.6 % at ff_hot;
+   at tt its transistor deck with the aggressor stopped at 0.15 us with the
+   time step too small. At ss_cold at code 32 the transistors settle in 0.25
+   us and the model in 0.38 us: the transistors' output slews from 0.1 to
+   0.2 us while the bias current is up to eleven times its final value after
+   the kick, and the model slews at its steady-state rate, with its bias
+   fitted as a critically damped response because an overshoot above 100 %
+   lies beyond any second-order response. At ff_hot at code 63 the
+   transistors settle in 0.33 us and the model in 0.20 us: the output follows
+   vref, which overshoots by about 13 % and returns over some 0.3 us with
+   the PTAT loop. A kick term that scales the model's slew with the bias
+   record's peak and decay is the next form to try; it was not built.
 
 Run time
 --------

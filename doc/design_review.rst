@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was read against the specification before design work, and the
-findings are numbered 1 to 10. Each row gives the failing case, its severity,
+findings are numbered 1 to 10; later reviews of the landed design add
+findings 11 to 17 and rows R1 to R7. Each row gives the failing case, its severity,
 the fix and the test or run that covers it. A row whose cover is marked
 *open* has no test yet and stands in ``signoff/pending``.
 
@@ -212,6 +213,36 @@ faults that show a check can fail.
      - ``dcshift`` averages out less VDD/2 before and during the aggressor,
        and prints the ripple on sub and on out beside the shift.
      - row ``dc_shift`` on the extracted core at every corner
+   * - 16
+     - Some dice never raise vok at 3.0 V and never calibrate: at ss_cold the
+       rise of vok over 24 samples had a mean of 2.903 V and a sigma of 47
+       mV, one sample rose at 3.007 V, and the ramp of ``vokramp`` ended at
+       3.0 V, so a die that never rose printed a glitch.
+     - high
+     - The PTAT loop's npn arrays carry sixteen instances a side at a current
+       ratio of two, vref comes from four emitters at a quarter of the
+       density, the PTAT mirror is 4u/8u, the supply comparator pair 16u/4u
+       with 4u/8u loads and the divider 2 um wide; the PTAT loop runs on 4 uA,
+       so that the wake keeps its speed. ``vokramp`` ramps to 3.3 V at 15 mV/us and takes the first rise
+       after 1 us, so a die that never rises gives no value and fails.
+     - row ``vok_level``: 30 samples at every corner, judged at the mean plus
+       and minus three sigma; mean and sigma printed by ``signoff``
+   * - 17
+     - The wake row saw only codes near mid-scale, where the DAC's
+       differential current is about one unit; at ss_cold the output settled
+       at about 1.1 us with code 63, and the wake record ended 0.7 us after
+       enable with its final value from the last 0.2 us.
+     - medium
+     - The trim DAC's gate line has a booster gated by enable that stops at
+       its own level, so the trim current arrives with the core. ``wake``
+       records 3.6 us after enable, takes its final value from the last 0.5
+       us, runs the aggressor until 0.8 us past enable and fails unless that
+       is at least 0.2 us past the settling time it reports, and prints the
+       level with and without the aggressor. The model carries the bias as a
+       second-order response and the trim current's start, both fitted from
+       block runs at the same corner.
+     - rows ``wake_settling`` and ``wake_code`` (codes 0 and 63 held by fixed
+       levels, every corner), ``model_wake`` and ``model_wake_code``
    * - R1
      - The whole analog has no direct operating point at reltol 1e-4, so
        ``stab`` and ``track`` start from a transient and a node may float
@@ -252,6 +283,25 @@ faults that show a check can fail.
        extracted with capacitances, and stands in every bench that holds it.
      - ``signoff run signoff/core.toml`` (DRC, LVS, ``pm_core``) and the rows
        of ``signoff/lonvet.toml`` on the extracted core
+   * - R6
+     - Whole-circuit decks with some mismatch samples stopped with the time
+       step too small during power-up, so a run gave no figure.
+     - medium
+     - The logic gates of the bias and the level shifters take their NMOS
+       bulks from local vss taps, the vok gate switches through a Schmitt
+       trigger, and ``vokramp`` holds its step to 5 ns. The cause has not been
+       found; the design notes give the trials and the counts that remain.
+     - ``make samples``, which runs every whole-circuit bench at five samples
+       at tt and counts the runs that stop (``doc/samples.rst``)
+   * - R7
+     - ``pm_core`` (60.8 deg at ff_hot) and ``pm_mid`` (72.5 deg) claimed the
+       same loop and differed by 12 degrees.
+     - medium
+     - The drawn core's follower bench closed its loop through a 2 kohm and
+       0.2 pF stand-in; it now closes it through the real feedback switches
+       in their follower state, and gives 72.8 deg at ff_hot.
+     - row ``pm_core`` of ``signoff/core.toml`` against ``pm_mid`` of
+       ``stab``
    * - F1
      - Planted layout fault ``layout_swapped_finger``: two fingers of a
        common-centroid pair joined to the wrong side.

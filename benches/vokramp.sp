@@ -24,7 +24,9 @@ cvcp vdd vcp 1p
 save v(vdd) v(vok)
 * no klu here, because with it some seeds stopped at the ptat transistor as
 * vok switched, while the default sparse solver ran them all
-tran 20n 73.3u uic
+* at most 5 ns a step, because the comparator's decision on the slow ramp is
+* fast against 20 ns steps, and with them some seeds stopped at the decision
+tran 20n 73.3u 0 5n uic
 let half = logic_supply/2
 
 * first rise once vddl is up; a die that never trips leaves this measure without a value

@@ -156,15 +156,29 @@ vok spread at three sigma of 30 samples
       attempt 3: the wake took 0.81 us at every corner, set by the PTAT loop
       on 2 uA.
 
-   The bias now runs the PTAT loop of attempt 4 on 4 uA (xr2 halved, xr3 at
-   twice the width, xr3b at half of xr2, the current check xm40 at half its
-   width), and the 2 um wide divider has its lower resistor at 102.7 um to
-   bring the mean rise near 2.90 V. The wake at codes 0 and 63 took 0.25 to
-   0.44 us on nominal devices (``wake_code`` at each corner), and
-   ``vokramp`` at 30 samples gave a sigma of 16.8, 18.1 and 21.1 mV and
-   three-sigma bounds of 2.851 to 2.952, 2.840 to 2.949 and 2.833 to 2.960 V
-   at ss_cold, tt and ff_hot, with all 90 runs through. The whole run of the
-   README repeats these.
+   5. The PTAT loop of attempt 4 on 4 uA (xr2 halved, xr3 at twice the
+      width, xr3b at half of xr2, the current check xm40 at half its width),
+      with the 2 um wide divider's lower resistor at 102.7 um to bring the
+      mean rise near 2.90 V: the wake at codes 0 and 63 took 0.25 to 0.44 us
+      on nominal devices (``wake_code`` at each corner), and ``vokramp`` at
+      30 samples gave a sigma of 16.8, 18.1 and 21.1 mV and three-sigma
+      bounds of 2.851 to 2.952, 2.840 to 2.949 and 2.833 to 2.960 V at
+      ss_cold, tt and ff_hot, all 90 runs through. The row was met. But in a
+      whole ``.ci/run`` on a clean clone of commit 7e38fd7, three runs on
+      nominal devices stopped with the time step too small: ``cal`` at
+      ff_hot at 1.92 us, ``dcshift`` at tt at 0.15 us and the model bench's
+      transistor deck with the aggressor at tt at 0.15 us (see below), so the
+      rows function, dc_shift and model_wake had no figure there.
+
+   For one whole run the bias of commit 4797b02 came back, with the level
+   shifters and ``vokramp`` as they were (a clean clone of commit 15919e6).
+   That run stopped more often: 8 of the 90 ``vokramp`` runs (4 at tt, 4 at
+   ff_hot), ``dcshift`` and the model's transistor deck with the aggressor
+   at ss_cold at 1.81 us, and ``wake_code`` at ss_cold with code 63. Its
+   model bench gave 9.96 % and 6.63 % at tt and 9.58 % and 31.4 % at ff_hot.
+   Attempt 5 stands: it meets vok_level at every corner, and its whole run
+   stopped in fewer runs. The rows whose runs stop stand in
+   ``signoff/pending``.
 
 Main-loop kick held by the PTAT loop
    With the PTAT loop on 4 uA the model's bias record shows the main loop's
@@ -189,7 +203,7 @@ Main-loop kick held by the PTAT loop
 
    A weaker main kick (xm30 at 0.5u/4u or 0.5u/10u) lowered the peak to 27
    or 16 uA but took 0.54 or 0.69 us into the band at ss_cold. The kick
-   stays as it was.
+   stayed as it was in attempt 5.
 
 vokramp stopped while vok rose
    With KLU, some seeds stopped with the time step too small at the PTAT
@@ -227,7 +241,8 @@ Time step too small at the edges of the supply detector
    no stop in 100 ``vokramp`` seeds at ss_cold but 9 of 40 in the power-up
    deck at tt. The cause has not been found.
 
-   Two changes lowered the count and stay. The logic gates of the bias
+   Two changes lowered the count and stand with attempt 5 above. The logic
+   gates of the bias
    (start-up NOR, vddok inverter, vok gate, Schmitt trigger, output
    inverter, the PTAT kick's inverter) and the level shifters take their
    NMOS bulks from local vss taps rather than the analog substrate tie;
@@ -237,12 +252,12 @@ Time step too small at the edges of the supply detector
    okn gives the vok gate one fast edge in place of a slow crossing (a plain
    inverter there stopped 11 of 100 ``vokramp`` seeds at tt). And
    ``vokramp`` holds its time step to 5 ns: 1 stop in 100 seeds at tt, against
-   2 in 30 with 20 ns, at 15 to 25 CPU-seconds a run. With the bias as it
-   now stands, the power-up deck stopped in 3, 0 and 1 of 40 runs (tt,
+   2 in 30 with 20 ns, at 15 to 25 CPU-seconds a run. With the bias of
+   attempt 5, the power-up deck stopped in 3, 0 and 1 of 40 runs (tt,
    ss_cold, ff_hot), all but one at 0.1 to 0.15 us of the supply ramp with
    enable low, where a node of the vok gate's pull-up stack ran away to
-   -4 V in the solver. The sign-off runs and ``make samples`` count the
-   runs that stop; the README gives those counts.
+   -4 V in the solver. In the whole run at 7e38fd7 three runs on nominal
+   devices stopped (attempt 5 above).
 
 Trim current late after a wake
    On the block bench ``trim_dac_wake`` (vref and vbn stepped at enable, the
@@ -497,8 +512,8 @@ Unsettled record read as settled
    so a record still moving at its end passed as settled. That last tenth
    must now stay within a tenth of the band, or the fit fails.
 
-Wake against the transistors after the new PTAT loop
-   With the bias of this commit the model bench gave 51.9 % (model_wake)
+Wake against the transistors with the PTAT loop on 4 uA
+   With the bias of attempt 5 (vok spread, above) the model bench gave 51.9 % (model_wake)
    and 23.7 % (model_wake_code) at ss_cold and 22.5 % and 38.6 % at ff_hot;
    at tt its transistor deck with the aggressor stopped at 0.15 us with the
    time step too small. At ss_cold at code 32 the transistors settle in 0.25

@@ -219,14 +219,16 @@ faults that show a check can fail.
        mV, one sample rose at 3.007 V, and the ramp of ``vokramp`` ended at
        3.0 V, so a die that never rose printed a glitch.
      - high
-     - The PTAT loop's npn arrays carry sixteen instances a side at a current
-       ratio of two, vref comes from four emitters at a quarter of the
-       density, the PTAT mirror is 4u/8u, the supply comparator pair 16u/4u
-       with 4u/8u loads and the divider 2 um wide; the PTAT loop runs on 4 uA,
-       so that the wake keeps its speed. ``vokramp`` ramps to 3.3 V at 15 mV/us and takes the first rise
-       after 1 us, so a die that never rises gives no value and fails.
+     - ``vokramp`` ramps to 3.3 V at 15 mV/us and takes the first rise after
+       1 us, so a die that never rises gives no value and fails. Five forms
+       of the bias were tried (design notes, vok spread at three sigma of 30
+       samples). The fifth stands: npn arrays of sixteen instances a side
+       at a current ratio of two, vref from four emitters at a quarter of the
+       density, a 4u/8u PTAT mirror, a 16u/4u supply comparator pair with
+       4u/8u loads, a 2 um wide divider and the PTAT loop on 4 uA, so that
+       the wake keeps its speed.
      - row ``vok_level``: 30 samples at every corner, judged at the mean plus
-       and minus three sigma; mean and sigma printed by ``signoff``
+       and minus three sigma, mean and sigma printed
    * - 17
      - The wake row saw only codes near mid-scale, where the DAC's
        differential current is about one unit; at ss_cold the output settled
@@ -287,12 +289,14 @@ faults that show a check can fail.
      - Whole-circuit decks with some mismatch samples stopped with the time
        step too small during power-up, so a run gave no figure.
      - medium
-     - The logic gates of the bias and the level shifters take their NMOS
-       bulks from local vss taps, the vok gate switches through a Schmitt
-       trigger, and ``vokramp`` holds its step to 5 ns. The cause has not been
-       found; the design notes give the trials and the counts that remain.
-     - ``make samples``, which runs every whole-circuit bench at five samples
-       at tt and counts the runs that stop (``doc/samples.rst``)
+     - Local vss taps for the logic's NMOS bulks, a Schmitt trigger in the
+       vok gate and a 5 ns step in ``vokramp`` lowered the count. The cause
+       is not found, and some whole-circuit runs on nominal devices still
+       stop; their rows stand in ``signoff/pending``. The design notes give
+       the trials, the counts and what was ruled out.
+     - ``make samples`` runs every whole-circuit bench at five samples at tt
+       and counts the runs that stop (``doc/samples.rst``); it was not run to
+       its end on this commit
    * - R7
      - ``pm_core`` (60.8 deg at ff_hot) and ``pm_mid`` (72.5 deg) claimed the
        same loop and differed by 12 degrees.

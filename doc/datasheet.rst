@@ -89,8 +89,9 @@ The figures below describe the circuit beyond the rows. Those of ``cal``,
 ``startup``, ``iq``, ``stab`` and ``dcshift`` come from the whole run on a
 clean clone of commit e15df0c, with the core extracted from its layout
 (the same figures as the run at commit 45c19d3, whose circuits are the
-same). The block figures come from ``make characteristics`` at commit
-45c19d3, on the schematic of the bias and the DAC.
+same). The block figures of the bias and the DAC come from the benches of
+``make characteristics`` run at each corner on the schematic with the bias
+of commit 7e38fd7, which is the bias of this commit.
 
 .. list-table::
    :header-rows: 1
@@ -109,16 +110,17 @@ same). The block figures come from ``make characteristics`` at commit
      - 29 to 32
      - ``cal`` (``code``), nominal and 5 seeds at each corner
    * - DAC unit current at 27 C
-     - 0.191 (ss_cold) to 0.233 uA (ff_hot)
+     - 0.195 (ss_cold) to 0.237 uA (ff_hot)
      - ``benches/blocks/trim_dac_unit.sp``
    * - vref
-     - 1.034 to 1.046 V over 0 to 85 C and 3.0 to 3.6 V
+     - 1.069 to 1.088 V over 0 to 85 C and 3.0 to 3.6 V at tt and ss_cold;
+       the ff_hot run stopped at 1.5 us with the time step too small
      - ``benches/blocks/bias_vref.sp`` at the three corners
    * - vok rise on a slow ramp
-     - 2.876 to 2.907 V on nominal devices
+     - 2.898 to 2.907 V on nominal devices
      - ``benches/blocks/bias_vok.sp`` at the three corners
    * - vok hysteresis
-     - 46 to 52 mV
+     - 63 to 75 mV
      - ``benches/blocks/bias_vok.sp`` at the three corners
    * - bias current
      - 8.2 uA (ss_cold) to 13.9 uA (ff_hot)

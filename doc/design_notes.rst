@@ -575,6 +575,16 @@ Loop-gain operating point with 10 ns steps
    same transient.
 
 CPU time of one whole run
+   Not renewed for the present circuit. The whole ``.ci/run`` on a clean
+   clone of commit 15919e6 (the bias of 4797b02) took 36 minutes 15 s on 8
+   cores and 210 user CPU-minutes, with ``make samples`` running beside it
+   for its first 23 minutes; ``signoff run signoff/lonvet.toml`` spent 1937 s
+   on its rows, and its faults stage was stopped. That run's logs were not
+   kept, so its bench times are not in the table below. With 30 samples at
+   every corner and a 5 ns step, ``vokramp`` takes 15 to 27 CPU-seconds a
+   run (90 runs), against about 3.5 with 20 ns steps; the whole run is over
+   its aim of 30 minutes.
+
    The table is from the ``cpu_s`` that every bench printed in one
    ``.ci/run`` on a clean clone of commit e15df0c, on 8 cores. The whole
    ``.ci/run`` took 1891 s (31.5 minutes), of which ``signoff run

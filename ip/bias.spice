@@ -114,7 +114,7 @@ xm42 low en_h vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 
 * supply divider
 xr10 vdd d1 sub rhigh w=2e-6 l=171e-6 m=1 b=8  $ about 1.1 Mohm, 1.7 uA string, wide for ratio matching
-xr11 d1 d0 sub rhigh w=2e-6 l=24.3e-6 m=1 b=0  $ hysteresis step, about 50 mV
+xr11 d1 d0 sub rhigh w=2e-6 l=24.3e-6 m=1 b=0  $ hysteresis step, about 70 mV
 xr12 d0 dg sub rhigh w=2e-6 l=102.7e-6 m=1 b=8  $ rise near 2.90 V, wide for ratio matching
 xm50 dg en_h vss sub sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ low ron against the string
 xm51 d1 vddok d0 sub sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ lowers the trip once high

@@ -2,8 +2,9 @@ lonvet follower loop gain by the Tian method, probe between out and the feedback
 .include $ROOT/benches/lib/environment.spice
 .include $ROOT/ip/lonvet_analog.spice
 
-vdd vdd 0 {vdd}
-vl vddl 0 {vddl}
+* the supplies ramp up only in the power-up transient of the control section
+vdd vdd 0 dc {vdd} pwl(0 0 0.5u {vdd})
+vl vddl 0 dc {vddl} pwl(0 0 0.2u {vddl})
 vagnd agnd 0 0
 xsub agnd sub bench_substrate
 
@@ -22,12 +23,20 @@ vfb fb_open 0 0
 vdiv div_en 0 0
 vstb strobe 0 0
 
-* the direct operating point does not converge at reltol 1e-4 (the bias loops and the
-* vok comparator), so it is found by a transient with the supplies ramped in 3 us
 .csparam supply={vdd}
+.csparam logic_supply={vddl}
 
 .control
-optran 0 0 0 2n 8u 3u
+* The direct operating point does not converge at reltol 1e-4 from the solver's
+* own start (the bias loops and the vok comparator). Newton starts from the end
+* of a power-up with enable high, whose start-up needs steps of a few ns at
+* ss_cold. Where that fails, a transient with the supplies ramped in 3 us takes
+* over, so the supplies are held at their final values from here on.
+tran 2n 8u uic
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vl[pwl] = [ 0 $&logic_supply 1 $&logic_supply ]
+optran 1 1 0 2n 8u 3u
+op
 
 * output at 0.1 V
 alter vsig dc = 0.1

@@ -2,12 +2,9 @@ lonvet tracking error from 0.2 V to VDD-0.2 V less the error at VDD/2
 .include $ROOT/benches/lib/environment.spice
 .include $ROOT/ip/lonvet_analog.spice
 
-* the direct operating point does not converge at reltol 1e-4, and a start-up
-* inside the run fails to converge at ss_cold unless the steps are short, so
-* the run starts from an operating point found by a transient with 2 ns steps
-* and the supplies ramped in 3 us
-vdd vdd 0 {vdd}
-vl vddl 0 {vddl}
+* the supplies ramp up only in the power-up transient of the control section
+vdd vdd 0 dc {vdd} pwl(0 0 0.5u {vdd})
+vl vddl 0 dc {vddl} pwl(0 0 0.2u {vddl})
 vagnd agnd 0 0
 xsub agnd sub bench_substrate
 
@@ -26,10 +23,21 @@ vfb fb_open 0 0
 vdiv div_en 0 0
 vstb strobe 0 0
 .csparam supply={vdd}
+.csparam logic_supply={vddl}
 
 .control
 save v(in) v(out)
-optran 0 0 0 2n 8u 3u
+
+* The direct operating point does not converge at reltol 1e-4 from the solver's
+* own start (the bias loops and the vok comparator). Newton starts from the end
+* of a power-up with enable high, whose start-up needs steps of a few ns at
+* ss_cold. Where that fails, a transient with the supplies ramped in 3 us takes
+* over, so the supplies are held at their final values from here on.
+tran 2n 8u uic
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vl[pwl] = [ 0 $&logic_supply 1 $&logic_supply ]
+optran 1 1 0 2n 8u 3u
+op
 tran 1u 1010u 10u
 let error = v(out) - v(in)
 let centre = supply / 2

@@ -220,8 +220,8 @@ set top [row p 0 [expr {$top + 2}] {vbt vcp} {vdd trim_a trim_b pg ym} {
 lappend pties [expr {$top + 1}]
 
 set top [row p 0 [expr {$top + 2}] {pg vfp vbp vcp n2 en_h} {vdd out pg ng vfp n3 vfn n2} {
-    {xmop 15 0.5 4} {xmfp 9 1 2} {xmbp 6 1 2} {xmbpc 12 1 2}
-    {xmps2 3 1 2} {xmps1 3 0.5 1} {xmoffp 2 0.4 1} {xmofffp 1 0.4 1}
+    {xmop 15 0.5 4} {xmfp 2 2 3} {xmbp 6 1 2} {xmbpc 12 1 2}
+    {xmps2 2 2 1} {xmps1 3 0.5 1} {xmoffp 2 0.4 1} {xmofffp 1 0.4 1}
 }]
 set ptop [expr {$top + 1.2}]
 

@@ -1,8 +1,9 @@
 * offset against code, half-step cell, divider, slew rates and swing of the
 * whole analog from one transient
 
-vdd vdd 0 {vdd}
-vl vddl 0 {vddl}
+* the supplies ramp up only in the power-up transient of the control section
+vdd vdd 0 dc {vdd} pwl(0 0 0.5u {vdd})
+vl vddl 0 dc {vddl} pwl(0 0 0.2u {vddl})
 vagnd agnd 0 0
 xsub agnd sub bench_substrate
 
@@ -34,10 +35,19 @@ ven en 0 {vddl}
 vfb fb_open 0 0
 vstb strobe 0 0
 .csparam supply={vdd}
+.csparam logic_supply={vddl}
 
 .control
 save v(in) v(out) v(xdut.mid)
-optran 0 0 0 2n 8u 3u
+* The direct operating point does not converge at reltol 1e-4 from the solver's
+* own start (the bias loops and the vok comparator). Newton starts from the end
+* of a power-up with enable high, whose start-up needs steps of a few ns at
+* ss_cold. Where that fails, a transient with the supplies ramped in 3 us takes
+* over, so the supplies are held at their final values from here on.
+tran 2n 8u uic
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vl[pwl] = [ 0 $&logic_supply 1 $&logic_supply ]
+optran 1 1 0 2n 8u 3u
 
 tran 10n 25u
 let error = v(out) - v(in)

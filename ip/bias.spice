@@ -155,7 +155,7 @@ xm86 tn okb vdd vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.
 xm79 okb okn tp vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ minimum logic
 xm87 tp okn vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ minimum logic
 xm88 tp okb vss vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ sets the falling threshold
-xc9 okb vss cap_cmim w=5e-6 l=5e-6 m=1  $ 40 fF, a flip of a few ns that the solver can follow
+xc9 okb vdd cap_cmim w=5e-6 l=5e-6 m=1  $ 40 fF, a flip of a few ns that the solver can follow; to vdd, so vok stays low on a supply ramp
 xm80 vok_h okb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ drives the logic input
 xm81 vok_h okb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ same as xm80
 .ends bias

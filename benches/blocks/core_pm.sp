@@ -2,8 +2,9 @@ core follower phase margin at VDD/2 by the Tian method, bias block and switches 
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/switches.spice
 
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
+* the supply and enable ramp up only in the power-up transient of the control section
+vdd vdd 0 dc {vdd} pwl(0 0 0.5u {vdd})
+ven en 0 dc {vdd} pwl(0 0 0.5u {vdd})
 venb enb 0 0
 xbias vdd 0 0 en enb vbn vbp vcn vcp vok vref bias
 
@@ -22,13 +23,18 @@ xsw vdd 0 0 in fb inp inn mid 0 vdd 0 vdd 0 vdd switches
 ia trim_a 0 5u
 ib trim_b 0 5u
 
-* the bias block starts only from a supply ramp, so the operating point
-* comes from a transient with the sources ramped in 5 us
 .csparam supply={vdd}
 
 .control
 save out fb vt#branch vbn
-optran 0 0 0 10n 20u 5u
+
+* The bias block starts only from a supply ramp. Newton starts from the end of
+* a power-up, and a transient with the sources ramped in 5 us takes over where
+* that fails, so the supply and enable are held at their final values from here on.
+tran 2n 8u uic
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
+optran 1 1 0 10n 20u 5u
 
 * a bias block that did not start leaves out far from the input
 op

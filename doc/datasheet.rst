@@ -90,8 +90,8 @@ The figures below describe the circuit beyond the rows. Those of ``cal``,
 clean clone of commit e15df0c, with the core extracted from its layout
 (the same figures as the run at commit 45c19d3, whose circuits are the
 same). The block figures of the bias and the DAC come from the benches of
-``make characteristics`` run at each corner on the schematic with the bias
-of commit 7e38fd7, which is the bias of this commit.
+``make characteristics`` run at each corner on the schematic of commit
+dfb50b2, whose bias and DAC are those of this commit.
 
 .. list-table::
    :header-rows: 1
@@ -113,11 +113,10 @@ of commit 7e38fd7, which is the bias of this commit.
      - 0.195 (ss_cold) to 0.237 uA (ff_hot)
      - ``benches/blocks/trim_dac_unit.sp``
    * - vref
-     - 1.069 to 1.088 V over 0 to 85 C and 3.0 to 3.6 V at tt and ss_cold;
-       the ff_hot run stopped at 1.5 us with the time step too small
+     - 1.066 to 1.088 V over 0 to 85 C and 3.0 to 3.6 V
      - ``benches/blocks/bias_vref.sp`` at the three corners
    * - vok rise on a slow ramp
-     - 2.898 to 2.907 V on nominal devices
+     - 2.899 to 2.907 V on nominal devices
      - ``benches/blocks/bias_vok.sp`` at the three corners
    * - vok hysteresis
      - 63 to 75 mV
@@ -151,10 +150,6 @@ of commit 7e38fd7, which is the bias of this commit.
      - 13118 um2 core (5000 um2 in 332 cells)
      - ``flow`` (``area_um2``, ``cell_area_um2``, ``cells``) in the whole run
        at e15df0c, routed logic
-
-At ff_hot one of the nine runs of ``trim_dac_unit`` (three temperatures by
-three supplies) stops before the enable, so only the 27 C figure at 3.3 V is
-given there.
 
 Specification rows
 ------------------

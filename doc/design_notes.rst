@@ -56,6 +56,50 @@ Phase margin of the drawn core against the whole follower
    --corner ff_hot``), 0.3 deg from ``stab``. The bench still takes ideal
    5 uA trim currents and leaves out the wire loads of ``lonvet_analog``.
 
+Slow wake with the input at ground
+   A wake from a long power-down with the input at 0 V through 1 kohm and
+   code 32 held crept towards its final value with a time constant of about
+   2 us. ``wake_low`` gave 2.73 us at tt, 2.61 us at ss_cold, 2.23 us at
+   ff_hot and 4.06 us at ss with 3.6 V and 0 C, against 3 us, and at the
+   last of these the output was still 1.3 mV above its final value 3 us
+   after the enable (extracted core, nominal devices, ``signoff sim`` on the
+   circuit of commit 71f64e1). ``wake`` and ``wake_code`` wake with the input
+   at VDD-0.2 V, and no bench had woken the buffer near ground.
+
+   With the NMOS pair off at a 0 V common mode and the load drawing almost
+   nothing near ground, the output NMOS had to sink the class-AB minimum
+   current of the output PMOS, 14 to 20 uA in the core's block bench, in
+   deep triode with a few millivolts across it. The floating PMOS held pg at
+   vfp plus its own gate voltage, so ng had to climb to about 2.6 V, the
+   output moved about 1 mV per volt of ng, the loop gain fell to about one
+   and ng crept at the first stage's own pole. At the top of the range the
+   floating NMOS drags ng down with pg and the output NMOS turns off, and the
+   same block bench woke to VDD in 0.86 us.
+
+   The floating PMOS and its replica are now 6u/2u and 2u/2u, in place of
+   18u/1u and 6u/1u. The replica's overdrive is about twice that of xmps1,
+   so with the whole branch current in the floating PMOS, pg rises far
+   enough to turn the output PMOS off (0.3 to 1.2 uA left in the block bench
+   at 0 V). Both floating devices still match their replicas in current
+   density, so the quiescent point holds. ``wake_low`` now gives 0.12 us at
+   tt, 0.25 us at ss_cold, 0.73 us at ff_hot and 0.28 us at ss with 3.6 V
+   and 0 C, and at that crossing 0.44 to 0.56 us with the input at 1, 2, 5
+   and 10 mV (extracted core, ``signoff sim``). The output reaches its final
+   value within about 2 us and holds it to the end of the 10 us record.
+
+   Attempts that were not kept, on the core's block bench with ideal bias
+   lines and the input at 0 V at tt, ss_cold, ff_hot and the two crossings:
+   the output NMOS two, three and four times wider with its replica (0.97
+   to 3.33 us, not monotonic in the width, because the drive into ng, the
+   error times the PMOS pair's gm, shrinks with the output); the PMOS tail
+   doubled, standing in for moving the idle NMOS tail into the PMOS pair
+   (1.83 us at tt and 2.26 us at ss with 3.6 V and 0 C); the lower mirror
+   twice as wide for more first-stage gain (3.30 us at that crossing). On
+   the whole circuit, the floating PMOS and replica at 6u/1u and 2u/1u gave
+   up to 1.16 us on the schematic with the creep still there, and at
+   4.5u/1u and 1.5u/1u 0.10 to 0.90 us on the extracted core with a 1 mV
+   creep left.
+
 Comparator and switches
 -----------------------
 
@@ -218,8 +262,11 @@ Time step too small at the unit emitter
    of the PTAT loop: some ``vokramp`` seeds with KLU (see above), the
    start-up fault without its capacitors at ff_hot, and one of the nine runs
    of ``benches/blocks/trim_dac_unit.sp`` at ff_hot, at 1.498 us just before
-   the enable (``make characteristics``). The last stops with KLU or without,
-   and with an NMOS clamp from the emitter to vss in power-down.
+   the enable (``make characteristics``). The last stopped with KLU or
+   without, and with an NMOS clamp from the emitter to vss in power-down. With
+   40 fF on the vok Schmitt trigger's output (below), all nine ran through,
+   and so did the ``bias_vref`` run at ff_hot that had stopped at 1.5 us
+   (``make characteristics`` on commit dfb50b2).
 
 Time step too small at the edges of the supply detector
    A power-up deck of the whole analog (enable at 1 us, code fixed, 4.5 us,
@@ -258,6 +305,21 @@ Time step too small at the edges of the supply detector
    enable low, where a node of the vok gate's pull-up stack ran away to
    -4 V in the solver. In the whole run at 7e38fd7 three runs on nominal
    devices stopped (attempt 5 above).
+
+   With the floating pair of the present output stage, ``wake_code`` at
+   ff_hot and code 0 stopped 0.92 us after its second enable, at the flip
+   of the Schmitt trigger on okn. A rerun that saved every node showed okb
+   falling from 3.32 V, with tn and tp following and the step collapsing;
+   okb, tn and tp carried only the junctions of minimum devices. okb now
+   carries 40 fF (xc9), so the flip takes a few nanoseconds, and that run
+   goes through. ``cal`` at ff_hot, which had stopped at 1.92 us (about
+   0.9 us after its enable) in the whole run at 7e38fd7, ran through on
+   nominal devices and five seeds with this circuit (``signoff sim``). The
+   capacitor first went to vss. On the supply ramp of ``vokramp`` it then
+   held okb low while the gate's devices had no drive, so vok rose at about
+   0.65 V of supply in most of the 30 samples at ss_cold (``make signoff``
+   on commit 65caeb6). To vdd, okb follows the supply on a ramp and vok stays
+   low, and ``vokramp`` gives 2.851 to 2.952 V at ss_cold (sigma 16.8 mV).
 
 Trim current late after a wake
    On the block bench ``trim_dac_wake`` (vref and vbn stepped at enable, the
@@ -350,8 +412,9 @@ No operating point at reltol 1e-4
    the hysteresis, which the vok_level row needs, so it was kept. The fold
    lies on the solver's path. Above the rise of vok the divider tap stays
    clear of vref, so the hysteresis gives one state at supplies of 3.0 to
-   3.6 V. The power-up of the transient benches and the ``optran`` of
-   ``stab`` and ``track`` stand in for a direct operating point.
+   3.6 V. The power-up of the transient benches stands in for a direct
+   operating point, and the AC and DC benches start Newton from the end of a
+   power-up (Operating point from a power-up, below).
 
 Tracking as a DC sweep
    With ``optran`` a DC sweep fell back to a transient at most points and
@@ -367,11 +430,32 @@ Bias start-up with long time steps
    the reference transistor. With 10 ns steps it passed at ff_hot but stopped
    at ss_cold at 2.0 us in a whole sign-off run. The bias block alone ran
    through the same power-up at ss_cold with 200 ns and 1 us steps, so the
-   fault needs the whole circuit around it. ``track`` now starts from an
+   fault needs the whole circuit around it. ``track`` then started from an
    operating point found by a transient with 2 ns steps (``optran``), so the
-   start-up is not inside its run. With 10 and 20 ns steps that transient
-   failed at ss_cold, with 1 to 5 ns it passed. The other whole-circuit
-   benches take 10 ns steps or less and passed at every corner.
+   start-up was not inside its run. With 10 and 20 ns steps that transient
+   failed at ss_cold, with 1 to 5 ns it passed. Its power-up now has 2 ns
+   steps for the same reason (Operating point from a power-up, below).
+
+Operating point from a power-up
+   With the present floating pair on the extracted core, the ``optran``
+   transient that found the operating point of ``stab`` and ``track`` (2 ns
+   steps, supplies ramped in 3 us) stopped at ff_hot, and with 1 ns steps
+   ``track`` stopped at ss_cold instead. At ff_hot the same transient cut
+   at 0.1 us ran through and cut at 0.5, 1, 2 and 4 us stopped, so the stop
+   lies where ngspice's raised-cosine ramp holds the supplies below about
+   0.25 V, and every node of the solution it left was not a number. A plain
+   transient from zero on a linear ramp ran through that span, with 2 ns and
+   with 160 ns steps. ``stab``, ``track`` and
+   the loop and characterisation decks of ``model`` now run a power-up
+   transient from zero with enable high (supplies ramped in 0.5 us, 2 ns
+   steps, 8 us), hold the supplies at their final values, and start Newton
+   from that state; gmin stepping completes it at tt, ff_hot and at ss with
+   3.6 V and 0 C. At ss_cold Newton fails there, and the ramped ``optran``
+   takes over. With the supplies left on their ramp, that fallback ended
+   powered down (en_h at 1 mV), because it read the ramp's start. The
+   drawn core's ``pm`` bench in ``signoff/core.toml`` stopped the same way at
+   ff_hot (``optran`` with 10 ns steps and a 5 us ramp) and now starts the
+   same way, with the transient as its fallback.
 
 Start-up bench blind to a dead bias on the ramp
    The ramped instance of ``startup`` was normalised to its own final value,
@@ -571,8 +655,9 @@ Loop-gain operating point with 10 ns steps
    cases at the crossing of ss at 0 C and 3.6 V. With 2 ns steps it passed,
    at 480 CPU-seconds at tt over a 20 us transient. The transient was cut to
    8 us with a 3 us supply ramp, which gave the same phase margins to 0.01
-   degree at tt and ss_cold in 207 and 339 CPU-seconds. ``track`` uses the
-   same transient.
+   degree at tt and ss_cold in 207 and 339 CPU-seconds. That transient is
+   now the fallback where Newton from a power-up fails (Operating point from
+   a power-up).
 
 CPU time of one whole run
    Not renewed for the present circuit. The whole ``.ci/run`` on a clean

@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before design work, and the
 findings are numbered 1 to 10; later reviews of the landed design add
-findings 11 to 17 and rows R1 to R7. Each row gives the failing case, its severity,
+findings 11 to 17 and rows R1 to R8. Each row gives the failing case, its severity,
 the fix and the test or run that covers it. A row whose cover is marked
 *open* has no test yet and stands in ``signoff/pending``.
 
@@ -306,6 +306,12 @@ faults that show a check can fail.
        in their follower state, and gives 72.8 deg at ff_hot.
      - row ``pm_core`` of ``signoff/core.toml`` against ``pm_mid`` of
        ``stab``
+   * - R8
+     - A wake with the input at 0 V took 4.06 us at ss, 3.6 V, 0 C.
+     - high
+     - A long, narrow floating PMOS and replica turn the output PMOS off
+       near ground.
+     - rows ``wake_low`` and ``wake_low_3v6``
    * - F1
      - Planted layout fault ``layout_swapped_finger``: two fingers of a
        common-centroid pair joined to the wrong side.

@@ -118,8 +118,9 @@ dfb50b2, whose bias and DAC are those of this commit.
    * - vok rise on a slow ramp
      - 2.899 to 2.907 V on nominal devices
      - ``benches/blocks/bias_vok.sp`` at the three corners
-   * - vok hysteresis
-     - 63 to 75 mV
+   * - vok hysteresis on an 18 mV/us supply sweep, which includes vok's
+       delay
+     - 63 to 75 mV; smaller on slower supply changes
      - ``benches/blocks/bias_vok.sp`` at the three corners
    * - bias current
      - 8.2 uA (ss_cold) to 13.9 uA (ff_hot)

@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before design work, and the
 findings are numbered 1 to 10; later reviews of the landed design add
-findings 11 to 17 and rows R1 to R8. Each row gives the failing case, its severity,
+findings 11 to 17 and rows R1 to R9. Each row gives the failing case, its severity,
 the fix and the test or run that covers it. A row whose cover is marked
 *open* has no test yet and stands in ``signoff/pending``.
 
@@ -312,6 +312,12 @@ faults that show a check can fail.
      - A long, narrow floating PMOS and replica turn the output PMOS off
        near ground.
      - rows ``wake_low`` and ``wake_low_3v6``
+   * - R9
+     - The datasheet's 63 to 75 mV of vok hysteresis holds only on its
+       bench's 18 mV/us sweep, which adds vok's delay.
+     - low
+     - The row names the sweep; slower changes give less.
+     - the datasheet's Characteristics table
    * - F1
      - Planted layout fault ``layout_swapped_finger``: two fingers of a
        common-centroid pair joined to the wrong side.

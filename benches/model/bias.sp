@@ -1,9 +1,9 @@
 * bias current after an enable step, and vok on a slow supply sweep
 
-* enable step at 2 us
+* enable step at 2 us, from sources whose corners are breakpoints of the run
 vdda vdda 0 {vdd}
-bena ena 0 v = v(vdda) * min(max((time - 2u) / 5n, 0), 1)
-benba enba 0 v = v(vdda) * (1 - min(max((time - 2u) / 5n, 0), 1))
+vena ena 0 pwl(0 0 2u 0 2.005u {vdd})
+venba enba 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
 xa vdda 0 0 ena enba vbna vbpa vcna vcpa voka vrefa bias
 
 * copy of the n diode at the diode voltage reads the bias current

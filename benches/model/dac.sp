@@ -1,10 +1,11 @@
 * start of the trim current after an enable step, at code 0 with the summing
 * nodes held
 
-* enable step at 1 us, bias and dac together as in the circuit
+* enable step at 1 us, bias and dac together as in the circuit, from sources
+* whose corners are breakpoints of the run
 vdd vdd 0 {vdd}
-ben en 0 v = v(vdd) * min(max((time - 1u) / 5n, 0), 1)
-benb enb 0 v = v(vdd) * (1 - min(max((time - 1u) / 5n, 0), 1))
+ven en 0 pwl(0 0 1u 0 1.005u {vdd})
+venb enb 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 xb vdd 0 0 en enb vbn vbp vcn vcp vok vref bias
 cn vbn 0 1p
 cp vdd vbp 1p

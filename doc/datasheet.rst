@@ -172,10 +172,14 @@ blocks), on a schematic alone, on the Verilog-A model or on the logic.
      - Run
    * - wake_settling
      - 3 us max
-     - 0.311 us
-     - tt
+     - 0.311 us with the input at VDD-0.2 V; 0.73 us with the input at
+       0 V through 1 kohm
+     - tt (VDD-0.2 V); ff_hot (0 V), and 0.28 us at ss, 3.6 V, 0 C
      - extracted core
-     - ``wake``, nominal devices
+     - ``wake``, nominal devices, in the whole run at e15df0c (VDD-0.2 V);
+       ``wake_low``, nominal devices, code 32 held, aggressor off, single
+       ``signoff sim`` runs recorded in the design notes (Core, Slow wake
+       with the input at ground) (0 V)
    * - offset
      - 1 mV max
      - 0.288 mV

@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before design work, and the
 findings are numbered 1 to 10; later reviews of the landed design add
-findings 11 to 17 and rows R1 to R9. Each row gives the failing case, its severity,
+findings 11 to 17 and rows R1 to R10. Each row gives the failing case, its severity,
 the fix and the test or run that covers it. A row whose cover is marked
 *open* has no test yet and stands in ``signoff/pending``.
 
@@ -318,6 +318,12 @@ faults that show a check can fail.
      - low
      - The row names the sweep; slower changes give less.
      - the datasheet's Characteristics table
+   * - R10
+     - The wake_settling figure, 0.311 us, held the input at VDD-0.2 V
+       unsaid; near ground a wake takes up to 0.73 us.
+     - low
+     - The row names both input levels and their figures.
+     - the datasheet's and README's wake_settling rows
    * - F1
      - Planted layout fault ``layout_swapped_finger``: two fingers of a
        common-centroid pair joined to the wrong side.
